@@ -1,0 +1,26 @@
+"""Test-mode rebuild against the direct sweep, from one run of the testmode bench."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).parent))
+from stimulus import TESTMODE_INDICES, walk_instants  # noqa: E402
+
+from brace.linearity import CODES, endpoint_fit  # noqa: E402
+from brace.readings import read_wrdata  # noqa: E402
+from brace.testmode import READINGS, rebuild_error_lsb  # noqa: E402
+
+if TESTMODE_INDICES != CODES + READINGS:
+    raise SystemExit(f"the walk has {TESTMODE_INDICES} indices, not {CODES} codes and {READINGS} readings")
+wave = read_wrdata(Path(os.environ["SIGNOFF_DIR"], "testmode.txt"), "time", "v(vout)")
+instants = walk_instants(TESTMODE_INDICES)
+if wave["time"][-1] < instants[-1]:
+    raise SystemExit(f"testmode.txt ends at {wave['time'][-1]:g} s, before the last reading at {instants[-1]:g} s")
+vout = np.interp(instants, wave["time"], wave["v(vout)"])
+direct, readings = vout[:CODES], vout[CODES:]
+
+print(f"rebuild_error_lsb = {rebuild_error_lsb(readings, direct):.5f}")
+print(f"direct_inl_max_lsb = {endpoint_fit(direct).inl_max:.5f}")

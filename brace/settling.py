@@ -1,0 +1,79 @@
+"""Clock edge and settling time of a step, from sampled waveforms."""
+
+import numpy as np
+
+
+def as_waveform(time, values, name):
+    try:
+        time = np.asarray(time, dtype=float)
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name}: not numbers ({error})") from None
+    if time.ndim != 1 or values.shape != time.shape:
+        raise ValueError(f"{name}: time has shape {time.shape} and values {values.shape}")
+    if time.size < 2:
+        raise ValueError(f"{name}: {time.size} samples, at least 2 are needed")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError(f"{name}: contains NaN or infinity")
+    if np.any(np.diff(time) < 0):
+        raise ValueError(f"{name}: time runs backwards")
+    return time, values
+
+
+def falling_edge(time, clock, after=None):
+    """Time of the first falling 50% crossing of the clock at or after `after`.
+
+    50% is halfway between the lowest and highest clock samples of the record.
+    """
+    time, clock = as_waveform(time, clock, "clock")
+    low, high = clock.min(), clock.max()
+    if not high - low > 1e-3 * max(abs(high), abs(low), 1e-12):
+        raise ValueError(f"clock: flat at {low:g}, no edge to find")
+    middle = 0.5 * (low + high)
+    start = time[0] if after is None else float(after)
+
+    above = clock >= middle
+    for index in np.flatnonzero(above[:-1] & ~above[1:]):
+        fraction = (clock[index] - middle) / (clock[index] - clock[index + 1])
+        crossing = time[index] + fraction * (time[index + 1] - time[index])
+        if crossing >= start:
+            return float(crossing)
+    raise ValueError(f"clock: no falling edge after {start:g} s")
+
+
+def settling_time(time, signal, t0, final, half_band):
+    """Time from t0 to the last entry of signal into final +/- half_band.
+
+    The final value comes from the caller (a DC operating point of the same code),
+    not from the end of the record. A signal outside the band at the end of the record
+    has not settled, which is an error. A signal that never leaves the band after t0
+    gives 0.
+    """
+    time, signal = as_waveform(time, signal, "signal")
+    final, half_band, t0 = float(final), float(half_band), float(t0)
+    if not np.isfinite(final):
+        raise ValueError(f"final value is {final}")
+    if not half_band > 0 or not np.isfinite(half_band):
+        raise ValueError(f"half band is {half_band:g}, it must be positive")
+    if not time[0] <= t0 < time[-1]:
+        raise ValueError(f"t0 = {t0:g} s is outside the record, {time[0]:g} to {time[-1]:g} s")
+
+    error = signal - final
+    if abs(error[-1]) > half_band:
+        raise ValueError(f"signal is {error[-1]:+g} from the final value at the end of the record, "
+                         f"outside the band of +/-{half_band:g}")
+
+    after = time >= t0
+    outside = np.flatnonzero(after & (np.abs(error) > half_band))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    edge = np.copysign(half_band, error[last])
+    fraction = (error[last] - edge) / (error[last] - error[last + 1])
+    entry = time[last] + fraction * (time[last + 1] - time[last])
+    return float(entry - t0)
+
+
+def step_settling(time, signal, clock, final, half_band, after=None):
+    """Settling time of the step launched by the first falling clock edge after `after`."""
+    return settling_time(time, signal, falling_edge(time, clock, after), final, half_band)

@@ -1,0 +1,31 @@
+# Measurements in brace/
+
+The benches' post scripts, the tests and the datasheet take INL, settling time and the test-mode rebuild from the same few Python functions. Each works on plain arrays, and each raises ValueError with the reason for data that is missing, the wrong length, not numbers, NaN or infinite, so a broken run never turns into a figure.
+
+| Function | Returns |
+|---|---|
+| `brace.linearity.endpoint_fit(levels)` | `Linearity` with `lsb`, `inl` (256 values), `dnl` (255 values), `inl_max`, `dnl_max` |
+| `brace.linearity.inl_max_lsb(levels)` | largest abs(INL) in LSB |
+| `brace.settling.falling_edge(time, clock, after=None)` | time of the first falling 50% crossing at or after `after` |
+| `brace.settling.settling_time(time, signal, t0, final, half_band)` | seconds from t0 to the last entry into final +/- half_band |
+| `brace.settling.step_settling(time, signal, clock, final, half_band, after=None)` | the two above in one call |
+| `brace.testmode.rebuild_levels(readings)` | the 256 levels rebuilt from the 20 readings |
+| `brace.testmode.rebuild_inl(readings)` | `Linearity` of the rebuilt levels |
+| `brace.testmode.rebuild_error_lsb(readings, levels)` | largest abs(INL difference) against a direct sweep, in LSB |
+| `brace.readings.read_wrdata(path, *names)` | dict of float arrays, one per column |
+
+## Linearity
+
+The levels are the output at codes 0 to 255, in volts or amperes, and must rise with the code. The line runs through codes 0 and 255, so the LSB is the full-scale span over 255, and INL[k] is the distance of code k from the line in LSB. dnl[k] is the step from code k to k + 1 in LSB, less one. A span of zero or less is refused, because it comes from the wrong node or a sign slip rather than from the DAC. A single code 0.3 LSB high, for example, gives INL of +0.3 at that code and DNL of +0.3 and -0.3 on the steps into and out of it.
+
+## Settling
+
+The bench finds t0 as the 50% point of the CLK falling edge that launches the step. 50% is halfway between the lowest and highest clock samples in the record. The final value must come from a DC operating point with the same SEL, not from the end of the transient, so a slow tail cannot hide inside its own target. The settling time is measured to the last entry into the band, with the crossing interpolated between samples. A record that ends outside the band raises an error instead of giving a long time. For the full-scale step of the settling row the half band is 0.5 LSB. An output that never leaves the band after t0 gives 0.
+
+## Test-mode rebuild
+
+The readings are, in order, every source off, U1 to U15 alone and B0 to B3 alone, which are test-mode codes 0 to 19. Each source's step is its reading less the all-off reading, and code k is rebuilt as the all-off reading plus the steps of U1 to U(k >> 4) and of the binary sections set in k & 15. The rebuilt transfer and the direct sweep each get their own endpoint fit, and the figure is the largest difference between the two INL curves.
+
+## wrdata tables
+
+The benches write their tables with `set wr_vecnames` and `set wr_singlescale`, so a file is one header line of names followed by rows of numbers, the scale first. `read_wrdata` matches names without regard to case, as ngspice does with node names. It rejects a missing file, a header without rows, a row with too few or too many fields, a field that is not a number, NaN, and a column that is missing or appears twice. The test inputs are tests/cases/measure_*.txt, cut from a real ngspice table.

@@ -53,7 +53,7 @@ C {lab_pin.sym} 540 -30 0 1 {name=lM7s lab=VDD}
 C {lab_pin.sym} 540 30 0 1 {name=lM7d lab=B}
 C {lab_pin.sym} 500 0 0 0 {name=lM7g lab=A}
 C {lab_pin.sym} 540 0 0 1 {name=lM7b lab=VDD}
-T {1.5u: drives M9 and M10 in about 0.5 ns} 660 -10 0 0 0.2 0.2 {}
+T {1.5u: sized for about 0.5 ns into M9 and M10} 660 -10 0 0 0.2 0.2 {}
 C {hv_nmos.sym} 520 170 0 0 {name=M8 w=0.7u l=0.45u ng=1 m=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 140 0 1 {name=lM8d lab=B}
 C {lab_pin.sym} 540 200 0 1 {name=lM8s lab=VSS}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 540 310 0 1 {name=lM9s lab=VDD}
 C {lab_pin.sym} 540 370 0 1 {name=lM9d lab=OPEN}
 C {lab_pin.sym} 500 340 0 0 {name=lM9g lab=B}
 C {lab_pin.sym} 540 340 0 1 {name=lM9b lab=VDD}
-T {6u: OPEN carries 38 gates of 2u/0.45u and the line, about 0.15 pF, in about 1 ns} 660 330 0 0 0.2 0.2 {}
+T {6u: sized for about 1 ns into OPEN: 38 gates of 2u/0.45u and the line, about 0.15 pF} 660 330 0 0 0.2 0.2 {}
 C {hv_nmos.sym} 520 510 0 0 {name=M10 w=3u l=0.45u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 480 0 1 {name=lM10d lab=OPEN}
 C {lab_pin.sym} 540 540 0 1 {name=lM10s lab=VSS}

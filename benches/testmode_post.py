@@ -4,22 +4,15 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).parent))
-from stimulus import TESTMODE_INDICES, walk_instants  # noqa: E402
+from stimulus import TESTMODE_INDICES, walk_readings  # noqa: E402
 
 from brace.linearity import CODES, endpoint_fit  # noqa: E402
-from brace.readings import read_wrdata  # noqa: E402
 from brace.testmode import READINGS, rebuild_error_lsb  # noqa: E402
 
 if TESTMODE_INDICES != CODES + READINGS:
     raise SystemExit(f"the walk has {TESTMODE_INDICES} indices, not {CODES} codes and {READINGS} readings")
-wave = read_wrdata(Path(os.environ["SIGNOFF_DIR"], "testmode.txt"), "time", "v(vout)")
-instants = walk_instants(TESTMODE_INDICES)
-if wave["time"][-1] < instants[-1]:
-    raise SystemExit(f"testmode.txt ends at {wave['time'][-1]:g} s, before the last reading at {instants[-1]:g} s")
-vout = np.interp(instants, wave["time"], wave["v(vout)"])
+vout = walk_readings(Path(os.environ["SIGNOFF_DIR"], "testmode.txt"), TESTMODE_INDICES)
 direct, readings = vout[:CODES], vout[CODES:]
 
 print(f"rebuild_error_lsb = {rebuild_error_lsb(readings, direct):.5f}")

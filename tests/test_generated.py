@@ -53,3 +53,19 @@ def test_walk_holds_the_all_off_state_after_full_scale():
     gaps = [round((later - earlier) * 1e9) for earlier, later in zip(instants, instants[1:])]
     assert gaps[255] == WALK_HOLD[256] * WALK_PERIOD_NS == 2000
     assert set(gaps[:255]) == set(gaps[256:]) == {WALK_PERIOD_NS}
+
+
+def test_walk_readings_refuse_a_record_that_ends_early(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import pytest
+    from stimulus import walk_instants, walk_readings
+
+    instants = walk_instants(3)
+    table = tmp_path / "walk.txt"
+    rows = [(0.0, 0.0), (instants[1], 1.0)]
+    table.write_text(" time v(vout)\n" + "".join(f"{t:.6e} {v:.6e}\n" for t, v in rows))
+    with pytest.raises(ValueError, match="before the last reading"):
+        walk_readings(table, 3)
+    rows.append((instants[2] + 1e-9, 2.0))
+    table.write_text(" time v(vout)\n" + "".join(f"{t:.6e} {v:.6e}\n" for t, v in rows))
+    assert walk_readings(table, 2)[1] == 1.0

@@ -74,8 +74,9 @@ vout iout 0 0.6
 * DUMP holds GP high and GN low with SEL high and CLK low
 .meas tran dump_margin_v min par('v(gp)-v(gn)') from=20n to=99n
 
-* time with both switches off, taken as both gates within 0.3 V of S
-.meas tran offgap integ par('min(v(gp), v(gn)) > v(s) - 0.3 ? 1 : 0') from=10n to=900n
-.meas tran offgap_ns param='1e9*offgap'
+* Time with both switches off, that is with both gates above the off level, 0.6 V below S. A
+* 16-unit switch with its gate there carries at most 3 nA (0.2% of the section current, ff and 105 C).
+.meas tran both_off integ par('min(v(gp), v(gn)) > v(s) - 0.6 ? 1 : 0') from=10n to=900n
+.meas tran both_off_ns param='1e9*both_off'
 
 .end

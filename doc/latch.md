@@ -2,6 +2,8 @@
 
 Every section has its own brace_latch (19 in all). It takes the section bit SEL from the logic on VDDL and the clock as OPEN from the one brace_clock cell, holds the bit in the VDD domain, and drives the gates of the section's switch pair: GP for SWP, which steers the current to IOUT, and GN for SWN, which dumps it to VSS. The latch is transparent while CLK is low (OPEN high) and holds while CLK is high. Both gates swing between VDD (off) and a low level GL of about 1.0 V, and the gate that turns its switch on always falls before the other one rises, so the section's current source always has somewhere to go.
 
+While the latch is transparent, the path from SEL to GP and GN is a chain of stages with no loop in it: a level shifter that needs no regeneration, three inverters and two drivers. The only memory is a keeper that is switched in while CLK is high. A DC sweep of SEL therefore moves the gates monotonically, the same way up and down, which the static benches need. Without an interlock between GP and GN, the low crossing comes from skewed edges: each gate falls through a strong NMOS and rises through a weak PMOS one inverter later.
+
 The schematics are xschem/brace_latch.sch and xschem/brace_clock.sch, and the testbench is benches/latch.sp.
 
 ## Ports
@@ -9,34 +11,38 @@ The schematics are xschem/brace_latch.sch and xschem/brace_clock.sch, and the te
 | Port | Domain | Function |
 |---|---|---|
 | VDD | 3.0 to 3.6 V | analog supply |
-| VDDL | 1.08 to 1.32 V | logic supply, used only on the gate of M10 |
+| VDDL | 1.08 to 1.32 V | logic supply, used only on the gate of M3 |
 | VSS | 0 V | ground |
 | OPEN | VDD | from brace_clock, high while CLK is low: the latch is transparent |
 | SEL | VDDL | section bit, 1 steers the current to IOUT |
 | DUMP | VDD | high forces GN low and GP high whatever CLK and SEL do |
 | VSWL | about 0.5 V | gate of the two local clamps, sets GL |
-| VBD | PMOS gate bias | gate of the two 50 nA standing-current devices |
+| VBD | PMOS gate bias | gate of the 1u/4u standing-current devices, 50 nA each |
 | GP | VDD | gate of SWP, low means current to IOUT |
 | GN | VDD | gate of SWN, low means current to VSS |
 
 ## How it works
 
-**Clock cell (brace_clock).** One cell shifts CLK for all 19 latches. M1 to M4 are a cross-coupled level shifter. M1 pulls CLKHN low while CLK is high. M2 has its gate on VDDL and its source on CLK, so it conducts while CLK is low and pulls CLKH low. This gives the complement of CLK without an inverter on VDDL, at the cost of sinking CLKH's charge into the CLK driver. Three inverters (M5/M6, M7/M8, M9/M10) turn CLKH into OPEN, which is high while CLK is low, and drive the OPEN line: the 38 gates of M7 and M9 of the latches, about 0.15 pF with the line. OPEN is taken from CLKH because CLKH falls quickly when CLK falls (M2 pulls it down), while CLKHN rises only through the weak M3. The first cut had a shifter in every latch, so the one CLK driver carried 19 M2 sources; that stuck at ss and -40 C (doc/notes, latch-clock-load).
+**Clock cell (brace_clock).** One cell shifts CLK for all 19 latches and is unchanged from the first cut. M1 to M4 are a cross-coupled level shifter. M2 has its gate on VDDL and its source on CLK, so it conducts while CLK is low and pulls CLKH low without an inverter on VDDL. Three inverters turn CLKH into OPEN, high while CLK is low, and drive the OPEN line along the latches. The first cut had a shifter in every latch, which stuck at ss and -40 C with all 19 on the one CLK driver (doc/notes, latch-clock-load). The static benches hold CLK low, so this shifter never flips in a DC sweep.
 
-**Data latch.** Q and QN are a cross-coupled pair with weak PMOS pull-ups (M11, M12) and weak NMOS keepers (M13, M14). While OPEN is high, SEL high pulls QN low through M7 and M8, and SEL low pulls Q low through M9 and M10. M10 uses the same trick as M2 of brace_clock, with its gate on VDDL and its source on SEL. While CLK is high both stacks are off and the keepers hold the state, so a clock stopped in either phase is safe. M10 sinks its current into the SEL driver, which serves this latch alone.
+**Level shifter.** SEL high pulls A low through M1 (gate SEL) and M2 (gate OPEN). SEL low turns on M3, whose gate is on VDDL and whose source reaches SEL through M4, so it pulls B low. With B low, M5 pulls A up. B's only pull-up is M6, four copies of the 1u/4u bias diode (200 nA), so B depends on SEL alone and A depends on SEL and B: there is no loop. When SEL rises, A falls at once while B climbs slowly through M6, and M5 fights M1 until B is high. M5 is 0.3u/3u so that M1 wins at every corner, with the same margin as the first cut's shifter (doc/notes, latch-fixes, for the ratio at ss, -40 C, VDDL 1.08 V, VDD 3.6 V). The OPEN devices sit next to the nodes that are driven (M2 at VSS, M4 at SEL), so no stack node floats while the latch is transparent (doc/notes, latch-dc-flip-cost).
 
-**Ratio.** The input devices only ever see VDDL on their gates, while the PMOS they fight sees all of VDD. The hard case is ss at -40 C with VDDL at 1.08 V and VDD at 3.6 V. We keep the pull-ups at 0.3u/3u and the input devices at 2u/0.45u. At that case the data path sticks with 0.4u input devices and takes 29 ns with 0.5u, so 2u gives about four times the width that is needed. The kit's sf and fs skews were run at -40 C and 105 C at all four supply pairs and were no worse than ss.
+**Hold.** M7 and M8 make OPENN. M9 and M10 form a transmission gate that closes while CLK is high and feeds E, a buffered copy of A, back onto A. While CLK is high M2 and M4 are off, so SEL can move without reaching A, and B drifts up to VDD and turns M5 off. The keeper holds A statically, so a clock stopped high is safe: in scratch runs at typ, slow and fast with CLK held high for 19.6 us and SEL toggling at 1 MHz, the gates did not move and A stayed within 0.1 V of VDD. While CLK is low the gate is open and the keeper is out of the path.
 
-**Driver.** ONP is the inverse of QN and ONN the inverse of Q. The two gates form a NOR latch:
+**Drivers.** Three inverters follow A (D = not A, E = not D, F = not E), and two more make DUMPN and DUMPD from DUMP. Each gate falls through a 2u or 1u NMOS into its low node and rises through a 0.3u/3u PMOS, and each pull-up takes its input one inverter after the pull-down of the other gate:
 
-- GP = not (GN or (ONP and DUMPN))
-- GN = not (ONN or GP or DUMP)
+| Transition | Turn-on (fast) | Turn-off (weak, one stage later) |
+|---|---|---|
+| SEL rises | GP falls through M21 (D) | GN rises through M28 (E) |
+| SEL falls | GN falls through M25 (E) | GP rises through M23 (F) |
+| DUMP rises | GN falls through M26 (DUMP) | GP rises through M24 (DUMPN) |
+| DUMP falls, SEL high | GP falls through M21 and M22 (DUMPN) | GN rises through M27 and M28 (DUMPD) |
 
-GN can only rise once GP is low, and GP only once GN is low. The interlock devices M24 and M31 hold the rising gate down until the other gate is below about one threshold above its low node. The gate that turns on is driven from the latch node that falls, which is fast, and the gate that turns off waits for the node that rises through the weak PMOS, so the crossing is low by construction. For example, when SEL goes high while CLK is low, QN falls, ONP rises and GP drops into NLP within about 1 ns. Then Q rises through M12, ONN falls, and GN rises since GP is already down. For a few ns both switches conduct, and no run showed a moment when neither did.
+For example, when SEL goes high while CLK is low, A falls, D rises and GP drops into NLP in about 1 ns. E falls one stage later and GN starts up through M28, which is weak enough that GP is already low when GN passes the off level. Every order in the table was wrong in a draft at some corner (doc/notes, latch-crossing-order).
 
-**DUMP.** DUMP high pulls GN down through M32 and cuts its pull-up at M27. GP is then pulled up through M23, but only once GN is low (M21), so entering the dump crosses low as well. When VDDL is missing the shifters float, but DUMP still holds GP at VDD and GN at GL. This was checked in a scratch run with VDD ramped to 3.3 V and VDDL at 0 V.
+**DUMP.** DUMP high pulls GN down through M26 and cuts GN's pull-up at M27 (through DUMPD). DUMPN cuts GP's pull-down at M22 and pulls GP up through M24. None of this depends on A, so the dump holds whatever the shifter does. With VDD ramped to 3.3 V in 10 us, VDDL at 0 V and DUMP at VDD, a scratch run at typ held GP at 3.30 V and GN at 0.985 V. In that run brace_clock drew 14 uA from VDD: with VDDL at 0 V nothing drives CLKH, which settled at 1.5 V, so its first inverter conducts. Each latch added less than 0.1 uA.
 
-**Local low levels.** The pull-downs of GP return to NLP and those of GN to NLN. Each node is held at VSWL + VSG by its own PMOS source follower (M33, M35, 8u/0.5u, gate on VSWL, bulk on its source in a well of its own), which takes the switch-gate charge straight to VSS. M34 and M36 (1u/4u on VBD) give each node 50 nA of standing current, so that its level is defined when no gate moves. The two nodes are kept apart because the spike from the gate that is falling would otherwise lift the gate that is already on (see "Latch problems met during design").
+**Local low levels.** The pull-downs of GP return to NLP and those of GN to NLN. Each node is held at VSWL + VSG by its own PMOS source follower (M29, M31, 8u/0.5u, gate on VSWL, bulk on its source in a well of its own), which takes the switch-gate charge straight to VSS. M30 and M32 (1u/4u on VBD) give each node 50 nA of standing current, so that its level is defined when no gate moves. The two nodes are kept apart because the charge of the gate that is falling would otherwise lift the gate that is already on (doc/notes, latch-fixes).
 
 GL equals VSWL + VSG of the clamp at 50 nA. The bias therefore has to set VSWL to about 1.0 V less the values below, which is about 0.5 V at typ.
 
@@ -50,30 +56,99 @@ GL equals VSWL + VSG of the clamp at 50 nA. The bias therefore has to set VSWL t
 | sf, -40 C / 105 C | 0.551 / 0.322 | 0.773 / 0.621 |
 | fs, -40 C / 105 C | 0.611 / 0.380 | 0.826 / 0.672 |
 
+## Sizes
+
+All devices are sg13_hv_nmos or sg13_hv_pmos with junction areas for 0.34 um of contacted diffusion, or 0.19 um where two series devices share one.
+
+| Devices | W/L (um) | Role |
+|---|---|---|
+| M1, M2 | 2 / 0.45 | SEL and OPEN pull-down of A |
+| M3, M4 | 0.5 / 0.45 | VDDL-gated pull-down of B to SEL, and its OPEN switch |
+| M5 | 0.3 / 3 | pull-up of A, gate on B |
+| M6 | 1 / 4, m=4 | 200 nA pull-up of B from VBD |
+| M7, M8 | 0.5 / 0.4, 0.3 / 0.45 | OPENN |
+| M9, M10 | 0.3 / 1 | keeper gate from E to A |
+| M11, M12 | 0.5 / 0.8, 0.3 / 0.8 | D, long against crowbar current on A's slow rise |
+| M13, M14 | 1 / 0.4, 0.5 / 0.45 | E |
+| M15 to M20 | 0.5 / 0.4, 0.3 / 0.45 | F, DUMPN, DUMPD |
+| M21, M22 | 2 / 0.45 | GP pull-down into NLP |
+| M23, M24 | 0.3 / 3 | weak GP pull-ups |
+| M25, M26 | 1 / 0.45 | GN pull-downs into NLN |
+| M27 | 1 / 0.4 | DUMPD switch of GN's pull-up |
+| M28 | 0.3 / 3 | weak GN pull-up |
+| M29, M31 | 8 / 0.5 | clamps of NLP and NLN |
+| M30, M32 | 1 / 4 | 50 nA into NLP and NLN |
+
+Estimated wiring: 10 fF on each of GP and GN for the route to the switch, and 2 fF on OPEN, A, B, D, E, NLP and NLN.
+
+## Standing current and power
+
+From a scratch transient of one latch at typ (VDD 3.3 V, VDDL 1.2 V) with a 16-unit switch pair as load, its own VDD source and the clock cell on another, 2026-12-20:
+
+| State | Current from VDD |
+|---|---|
+| CLK low, section on (SEL high) | 0.10 uA |
+| CLK low, section off (SEL low) | 0.30 uA |
+| CLK high, either state | 0.10 uA |
+| 1 MS/s, SEL toggled every cycle | 0.375 uA on average (1.24 uW) |
+
+The 0.10 uA is the two clamp currents. A section that is off while CLK is low adds the 200 nA of M6, which flows from VDD through B, M3 and M4 into the SEL driver. The rest at 1 MS/s is switching: the gate charge, and M5 fighting M1 until B has risen. All 19 latches toggling every cycle would take about 24 uW. A similar scratch run of the first cut gave 1.37 uW a latch.
+
+The power row on brace_top (`signoff sim signoff/brace.toml power --corner typ`, code alternating 0 and 255 at 1 MS/s, 2026-12-20) read 120.05 uW, with VDD 35.70 uA and VDDL 1.87 uA, against 117.03 uW for the first cut and a limit of 220 uW. That run took the other blocks as they stood in the working tree that day, brace_bias included, and 15.5 min of CPU.
+
 ## What the neighbours see
 
 | Item | Value |
 |---|---|
-| VBD | brace_bias mirrors from a diode-connected 1u/4u hv PMOS carrying 50 nA. Each latch has two copies, so the standing current is 100 nA a latch and 1.9 uA over the 19. |
-| VSWL | about 0.5 V at typ for GL near 1.0 V. Each latch kicks at most about 10 fC into it at an edge (10 mV on the bench's 1 pF). |
-| CLK | the one M2 of brace_clock sinks CLKH's charge, about 30 fC, into the CLK driver at the falling edge; M1 adds a 2u/0.45u gate. |
-| SEL | each SEL driver sinks the same charge from Q when SEL falls while CLK is low. |
+| VBD | six 1u/4u copies of brace_bias's diode a latch (M6 with m=4, M30 and M32), 114 gates over the 19 latches against 38 in the first cut. The clamps draw 100 nA a latch at all times, M6 200 nA more while CLK is low and SEL is low. |
+| VSWL | about 0.5 V at typ for GL near 1.0 V. Each latch kicks at most about 10 fC into it at an edge. |
+| OPEN | 1.8 um2 of gate a latch (M2, M4, M7, M8, M10), as in the first cut, so brace_clock is unchanged. |
+| SEL | M1's gate, and while CLK is low and SEL is low the 200 nA of M6 through M3 and M4. |
 | GP, GN load | a 16-unit brace_switch takes about 13 fC on a full gate swing at typ. |
 
 ## Results
 
-Delay from the 50% point of CLK falling, or of SEL while CLK is low, to GP crossing GN, the worst of the four edges in the testbench, through brace_clock with all 19 latches on OPEN. From `signoff sim signoff/brace.toml latch` on the schematic netlists, 2026-12-20, every corner with the at-list of both VDD and both VDDL values:
+Delay from the 50% point of CLK falling, or of SEL while CLK is low, to GP crossing GN, the worst of the four edges in the testbench, through brace_clock with all 19 latches on OPEN. From `signoff sim signoff/brace.toml latch --corner typ,slow,slow_hot,fast -j 2` on the schematic netlists, 2026-12-20:
 
 | Corner | VDD 3.0, VDDL 1.08 | VDD 3.0, VDDL 1.32 | VDD 3.6, VDDL 1.08 | VDD 3.6, VDDL 1.32 |
 |---|---|---|---|---|
-| typ | 5.86 ns | 5.41 ns | 5.35 ns | 4.44 ns |
-| slow | 5.71 ns | 4.68 ns | 5.38 ns | 3.95 ns |
-| slow_hot | 8.38 ns | 7.52 ns | 7.68 ns | 6.16 ns |
-| fast | 4.10 ns | 3.90 ns | 3.76 ns | 3.23 ns |
+| typ | 6.47 ns | 5.70 ns | 5.76 ns | 4.89 ns |
+| slow | 6.29 ns | 5.21 ns | 5.71 ns | 4.49 ns |
+| slow_hot | 9.41 ns | 8.16 ns | 8.39 ns | 6.97 ns |
+| fast | 4.46 ns | 4.02 ns | 3.99 ns | 3.48 ns |
 
-The limit is 20 ns. dump_margin_v was 1.86 V or more and offgap_ns zero in every run. Earlier scratch runs of the first-cut bench (a shifter in every latch, one latch on the CLK driver) with a heavier stand-in load (two 16u/0.5u hv PMOS) at the sf and fs skews, and at ff and 105 C, stayed below 7.2 ns, and were within 0.1 ns of the table at the four corners. With that load, ten mismatch samples at slow moved the delay by 0.08 ns (one sigma), and S rose by at most 0.11 V above its settled value after an edge. The time with both gates within 0.3 V of S (offgap_ns) was zero in every run with either load.
+The limit is 20 ns. both_off_ns was zero and dump_margin_v 1.86 V or more in every run. The 16 runs took 25.9 min of CPU (97 s each).
 
-Power at typ and 1 MS/s, with SEL toggling every cycle and a 16-unit brace_switch as load, was 1.37 uW a latch in the first cut, of which 0.33 uW was the standing current and 0.41 uW the clock shifter. This comes from a scratch transient of 10 cycles, not from a signoff row, and was not repeated for the shared clock cell; the power row on brace_top covers the whole.
+The crossed corners of runs/brace-crossed.toml, from `signoff sim runs/brace-crossed.toml latch --corner ss_cold_high,sf_cold,fs_cold,ff_hot_low_wcs -j 2` and the same with `--corner sf_hot,fs_hot,ss_hot_bcs,ff_cold_wcs`, 2026-12-20. The row's supply pairs replace each corner's own VDD and VDDL, so ss_cold_high repeats slow.
+
+| Corner | VDD 3.0, VDDL 1.08 | VDD 3.0, VDDL 1.32 | VDD 3.6, VDDL 1.08 | VDD 3.6, VDDL 1.32 |
+|---|---|---|---|---|
+| sf_cold (sf, -40 C) | 5.38 ns | 4.54 ns | 4.92 ns | 3.95 ns |
+| sf_hot (sf, 105 C) | 8.23 ns | 7.22 ns | 7.35 ns | 6.20 ns |
+| fs_cold (fs, -40 C) | 5.09 ns | 4.55 ns | 4.52 ns | 3.90 ns |
+| fs_hot (fs, 105 C) | 7.95 ns | 7.25 ns | 6.95 ns | 6.14 ns |
+| ss_cold_high (ss, -40 C, wcs) | 6.29 ns | 5.21 ns | 5.71 ns | 4.49 ns |
+| ss_hot_bcs (ss, 105 C, bcs) | 8.96 ns | 7.77 ns | 8.00 ns | 6.65 ns |
+| ff_hot_low_wcs (ff, 105 C, wcs) | 7.38 ns | 6.77 ns | 6.47 ns | 5.76 ns |
+| ff_cold_wcs (ff, -40 C, wcs) | 4.67 ns | 4.21 ns | 4.18 ns | 3.64 ns |
+
+both_off_ns was zero in all 32 runs, and the largest delay 8.96 ns at ss_hot_bcs.
+
+In the whole core, the settling row (`signoff sim signoff/brace.toml settling --corner typ,slow_hot -j 2`, 2026-12-20, with the working tree's other blocks) gave 350.46 ns at typ and 429.41 ns at slow_hot, against 351.15 and 430.47 ns with the first cut, and VSWL moved by at most 60.8 and 54.2 mV.
+
+## DC sweep
+
+A .dc sweep of SEL on one latch with OPEN high, the 16-unit switch as load, from 0 to VDDL and back in 5 mV steps, gave the same GP, GN, A and B both ways to within 0.25 mV (the solver's tolerance), with GP falling and GN rising monotonically. The gates switch at SEL of 0.51 V at typ (VDD 3.3 V, VDDL 1.2 V), 0.33 V at slow (3.6 V, 1.08 V) and 0.62 V at fast (3.0 V, 1.32 V). These were scratch decks run on 2026-12-20 with the models and options that `signoff sim` writes.
+
+On brace_core the sweep is still slow, and the latch is not the reason. A scratch deck of brace_core and brace_load with benches/core_static.inc and benches/static_sweep.inc, swept as benches/inl.sp sweeps (`dc VSWEEP -100 255 1`), fell back to gmin stepping at nearly every code where a section flips, and the first restart came back with the dump flag set, so VOUT read zero from code 1 on:
+
+| Run (2026-12-20) | Newton iterations | gmin stepping | CPU (user) |
+|---|---|---|---|
+| typ, VSWEEP -100 to 8 | 24,182 | 10 times, the first point included | 4.2 min |
+| fast, VSWEEP -100 to 8 | 25,597 | 10 times, the first point included | 4.2 min |
+| typ, VSWEEP -100 to 255 | | | stopped unfinished after 90 min |
+
+The whole sweep at fast was not run. The same sweep with ideal gates in place of the latch fails the same way, while with ideal current sources in place of the unit array (and an ideal bias) 22 codes took 923 iterations in all. The cost is in the units' cascode node, and the failed restarts set the dump flag (doc/notes, latch-core-sweep). The target of 60 s a sweep is therefore not met, and the change it needs is outside the latch.
 
 ## Testbench
 
@@ -83,6 +158,4 @@ benches/latch.sp loads the latch with the switch pair of the largest section (br
 |---|---|
 | delay_ns | worst of the four delays above. A latch that does not flip fails a measure, so the run fails. One that lets SEL through while CLK is high gets 999. |
 | dump_margin_v | smallest GP minus GN while DUMP is high with SEL high and CLK low, positive when the dump holds |
-| offgap_ns | time with both gates within 0.3 V of S, that is with both switches off |
-
-A run takes about 2.8 min of CPU time (44 min for the 16 runs of the row, 2026-12-20), most of it in the 18 load latches.
+| both_off_ns | time with both gates above the off level, 0.6 V below S. A 16-unit switch with its gate there carries at most 3 nA, 0.2% of the section current, at ff and 105 C. |

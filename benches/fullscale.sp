@@ -8,14 +8,14 @@ IREF 0 IREF DC 1u
 RREF IREF 0 1G
 CREF IREF 0 2p
 
-* latches transparent; the sweep index runs a reset, its release with every section bit low,
-* then every section bit high, in tenths so the sweep follows the latches rather than restart
-* (a restart can leave the dump flag set)
+* Every section bit is high and the latches are transparent. The operating point is taken with
+* RST_N low, where the dump flag is forced clear and has a single solution, and RST_N then rises in
+* time. A DC sweep can't be trusted across the release: where a step fails to converge, the solver
+* restarts from scratch and the flag comes back set, as at power-up.
 VCLK CLK 0 DC 0
-VPREP PREP 0 DC 0
-BRST RSTIN 0 V = {vddl}*min(v(PREP), 1)
-BSEL SELIN 0 V = {vddl}*min(max(v(PREP) - 1, 0), 1)
+VRSTIN RSTIN 0 PWL(0 0 100n 0 200n {vddl})
 RRST RSTIN RST_N 1k
+VSELIN SELIN 0 DC {vddl}
 R0 SELIN SEL0 1k
 R1 SELIN SEL1 1k
 R2 SELIN SEL2 1k
@@ -39,9 +39,29 @@ R18 SELIN SEL18 1k
 XDUT VDD VDDL 0 IREF CLK RST_N SEL18 SEL17 SEL16 SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 IOUT brace_core
 VMETER IOUT 0 DC 1.2
 
+* The step collapsed at the release with the default truncation tolerance ('timestep too small'),
+* and the plain trapezoidal rule rings on the meter's current for the whole record.
+.option trtol=1 xmu=0.4
+
 .control
-dc VPREP 0 2 0.1
-let iout = i(vmeter)
-let iout_fs_ua = iout[20]*1e6
-print iout_fs_ua
+save i(vmeter) v(xdut.dump) v(vdd)
+tran 1n 2.5u 0 10n
+let reached = time[length(time) - 1]
+if reached > 2.499e-6
+  let iout = i(vmeter)
+  let dump = v(xdut.dump)
+  let supply = v(vdd)
+  linearize iout dump supply
+
+  * the record is now on the 1 ns grid, so an index is a time in ns; the current is read from 1.5
+  * to 2.5 us, and the drift against the microsecond before
+  let settled = iout[1500,2500]
+  let iout_fs_ua = mean(settled)*1e6
+  let iout_drift_ua = (mean(settled) - mean(iout[500,1500]))*1e6
+  let dump_v = vecmax(dump[1500,2500])
+  print iout_fs_ua iout_drift_ua dump_v
+  if dump_v > 0.5*supply[0]
+    echo "DUMP is high where the current is measured: the dump flag is set"
+  end
+end
 .endc

@@ -11,17 +11,17 @@ C {lab_pin.sym} 220 130 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 100 0 1 {name=l4 lab=VSS}
 T {IREF diode, four 0.25 uA units; the pin sits about 0.85 V above VSS} 290 80 0 0 0.2 0.2 {}
 C {hv_nmos.sym} 200 260 0 0 {name=MN1 w=1u l=8u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 230 0 1 {name=l5 lab=VBP}
+C {lab_pin.sym} 220 230 0 1 {name=l5 lab=NM1}
 C {lab_pin.sym} 180 260 0 0 {name=l6 lab=IREF}
 C {lab_pin.sym} 220 290 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 220 260 0 1 {name=l8 lab=VSS}
-T {1 uA into the 10-unit replica} 290 240 0 0 0.2 0.2 {}
+T {1 uA into the 10-unit replica, through MNC1} 290 240 0 0 0.2 0.2 {}
 C {hv_nmos.sym} 200 420 0 0 {name=MN2 w=1u l=8u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 390 0 1 {name=l9 lab=VBC}
+C {lab_pin.sym} 220 390 0 1 {name=l9 lab=NM2}
 C {lab_pin.sym} 180 420 0 0 {name=l10 lab=IREF}
 C {lab_pin.sym} 220 450 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 220 420 0 1 {name=l12 lab=VSS}
-T {0.5 uA for the cascode gate} 290 400 0 0 0.2 0.2 {}
+T {0.5 uA for the cascode gate, through MNC2} 290 400 0 0 0.2 0.2 {}
 C {hv_nmos.sym} 200 580 0 0 {name=MN3 w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 550 0 1 {name=l13 lab=VBD}
 C {lab_pin.sym} 180 580 0 0 {name=l14 lab=IREF}
@@ -311,6 +311,52 @@ C {lab_pin.sym} 3860 550 0 1 {name=l211 lab=DUMP}
 C {lab_pin.sym} 3820 580 0 0 {name=l212 lab=KEEP}
 C {lab_pin.sym} 3860 610 0 1 {name=l213 lab=VSS}
 C {lab_pin.sym} 3860 580 0 1 {name=l214 lab=VSS}
+C {hv_nmos.sym} 4360 100 0 0 {name=MNC1 w=1u l=8u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4380 70 0 1 {name=l215 lab=VBP}
+C {lab_pin.sym} 4340 100 0 0 {name=l216 lab=VCN}
+C {lab_pin.sym} 4380 130 0 1 {name=l217 lab=NM1}
+C {lab_pin.sym} 4380 100 0 1 {name=l218 lab=VSS}
+T {cascode of MN1, which holds its drain at MN0's VDS whatever VBP does} 4450 80 0 0 0.2 0.2 {}
+C {hv_nmos.sym} 4360 260 0 0 {name=MNC2 w=1u l=8u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4380 230 0 1 {name=l219 lab=VBC}
+C {lab_pin.sym} 4340 260 0 0 {name=l220 lab=VCN}
+C {lab_pin.sym} 4380 290 0 1 {name=l221 lab=NM2}
+C {lab_pin.sym} 4380 260 0 1 {name=l222 lab=VSS}
+T {cascode of MN2} 4450 240 0 0 0.2 0.2 {}
+C {hv_nmos.sym} 4360 420 0 0 {name=MNB1 w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4380 390 0 1 {name=l223 lab=NB}
+C {lab_pin.sym} 4340 420 0 0 {name=l224 lab=NB}
+C {lab_pin.sym} 4380 450 0 1 {name=l225 lab=VSS}
+C {lab_pin.sym} 4380 420 0 1 {name=l226 lab=VSS}
+T {VCN is two unit VGS at the mirror's own density,} 4450 400 0 0 0.2 0.2 {}
+C {hv_nmos.sym} 4360 580 0 0 {name=MNB2 w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4380 550 0 1 {name=l227 lab=VCN}
+C {lab_pin.sym} 4340 580 0 0 {name=l228 lab=VCN}
+C {lab_pin.sym} 4380 610 0 1 {name=l229 lab=NB}
+C {lab_pin.sym} 4380 580 0 1 {name=l230 lab=VSS}
+T {so the cascode sources sit one VGS up, as MN0's drain does} 4450 560 0 0 0.2 0.2 {}
+C {hv_pmos.sym} 4360 740 0 0 {name=MPB w=1u l=4u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4380 770 0 1 {name=l231 lab=VCN}
+C {lab_pin.sym} 4340 740 0 0 {name=l232 lab=VP6}
+C {lab_pin.sym} 4380 710 0 1 {name=l233 lab=VDD}
+C {lab_pin.sym} 4380 740 0 1 {name=l234 lab=VDD}
+T {0.25 uA down the VCN stack} 4450 720 0 0 0.2 0.2 {}
+C {hv_nmos.sym} 4360 900 0 0 {name=MN6 w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4380 870 0 1 {name=l235 lab=VP6}
+C {lab_pin.sym} 4340 900 0 0 {name=l236 lab=IREF}
+C {lab_pin.sym} 4380 930 0 1 {name=l237 lab=VSS}
+C {lab_pin.sym} 4380 900 0 1 {name=l238 lab=VSS}
+T {0.25 uA for the VCN stack's own line} 4450 880 0 0 0.2 0.2 {}
+C {hv_pmos.sym} 4360 1060 0 0 {name=MPD w=1u l=4u ng=1 m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4380 1090 0 1 {name=l239 lab=VP6}
+C {lab_pin.sym} 4340 1060 0 0 {name=l240 lab=VP6}
+C {lab_pin.sym} 4380 1030 0 1 {name=l241 lab=VDD}
+C {lab_pin.sym} 4380 1060 0 1 {name=l242 lab=VDD}
+T {a line of its own, so VBS serves the detector alone} 4450 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4360 1220 0 0 {name=CVP model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 4360 1190 0 0 {name=l243 lab=VDD}
+C {lab_pin.sym} 4360 1250 0 0 {name=l244 lab=VP6}
+T {0.15 pF} 4450 1200 0 0 0.2 0.2 {}
 C {iopin.sym} -100 -200 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -100 -170 0 0 {name=p1 lab=VDDL}
 C {iopin.sym} -100 -140 0 0 {name=p2 lab=VSS}

@@ -8,19 +8,80 @@ IREF flows into MN0, four hv NMOS of 1 um by 8 um at 0.25 uA each, so the pin si
 
 | Line | Branch | Current | How it is set |
 |---|---|---|---|
-| VBP | MN1 into the replica | 1 uA | ten units' source stack (m = 10) under their cascode, the source gates on the cascode drain, so the replica's source sees the array's VSD |
-| VBC | MN2 into MC | 0.5 uA | MC is 1 um by 13 um; it tracks the source stack and holds its VSD 0.09 to 0.1 V above the 1% current-loss point at every corner |
+| VBP | MN1 and its cascode MNC1 into the replica | 1 uA | ten units' source stack (m = 10) under their cascode, the source gates on the cascode drain, so the replica's source sees the array's VSD |
+| VBC | MN2 and its cascode MNC2 into MC | 0.5 uA | MC is 1 um by 13 um; it tracks the source stack and holds its VSD 0.09 to 0.1 V above the 1% current-loss point at every corner |
 | VSWL | MN4 through MY, MSR and MCR | 0.5 uA | MY sets a switch-source target of about VDD - 1.0 V; MSR (five unit switches) and MCR (ten latch clamps) take off the switch and clamp VSGs, so the latch's low level puts S on that target |
 | VBD | MN3 into MBD | 0.25 uA | five latch standing-current devices, 50 nA each |
 | VBS | MN5 into MBS | 0.25 uA | the detector's own pull-ups, 100 nA each (m = 2) |
+| VCN | MN6 into MPD, mirrored by MPB into MNB2 on MNB1 | 0.25 uA | two unit NMOS diodes in series at the mirror's own current density, on a PMOS line (VP6) of its own |
 
-Because VSWL is built from replicas of the switch and the clamp at their own current densities and body connections, the switch source S follows its target and moves with VDD. In a DC run of one 16-unit section with its latch, S sat 4 to 16 mV below the target at tt 27 C 3.3 V, ss 105 C and ss -40 C at 3.0 V, ff -40 C at 3.6 V and 3.0 V, and ff and ss 105 C at 3.6 V. VBP, VBC, VSWL, VBD and VBS are decoupled with cap_cmim (1.35, 0.6, 1.35, 0.34 and 0.15 pF).
+MN1 and MN2 are cascoded because their drains would otherwise sit on VBP and VBC, 1.6 to 2.5 V, while MN0's drain is the pin at one VGS. VCN is two VGS of the unit device, so the cascodes put MN1's and MN2's drains one VGS up, 3 to 8 mV above the pin over the twelve corners, whatever VBP and VBC do. MNC1 keeps at least 0.96 V across it (slow_hot), and MPB at least 1.0 V (slow). VCN has a PMOS line of its own, so that VBS carries nothing but the detector (doc/notes, bias-vcn-line). MN3, MN4 and MN5 are not cascoded, since their currents need no precision, and they are unchanged from the first circuit.
+
+Because VSWL is built from replicas of the switch and the clamp at their own current densities and body connections, the switch source S follows its target and moves with VDD. In a DC run of one 16-unit section with its latch, S sat 4 to 16 mV below the target at tt 27 C 3.3 V, ss 105 C and ss -40 C at 3.0 V, ff -40 C at 3.6 V and 3.0 V, and ff and ss 105 C at 3.6 V. VBP, VBC, VSWL, VBD, VBS and VP6 are decoupled with cap_cmim (1.35, 0.6, 1.35, 0.34, 0.15 and 0.15 pF).
+
+The branches draw 3.0 uA from VDD, 0.5 uA more than in the first circuit because of the VCN line and its stack.
+
+## Full-scale accuracy
+
+Full scale is 255 units at a tenth of the replica's current, so it is set by the ratio of MN1 to MN0 and by how well the replica copies a unit. In the first circuit it came out 1.8% high at typ and 2.5% high at fast. To find out why, we ran a DC operating point of brace_bias with the 255-unit array, the section lines held at VDD - 0.97 V and zero-volt sources in the drains of MN0, MN1 and the replica's cascode (ngspice 45 with the sign-off options, 2026-12-20). This deck gave the same full scale as the first fullscale bench, a DC sweep, to within 0.001 uA.
+
+| Corner | IREF pin (V) | VBP (V) | MN0 (uA) | MN1 (uA) | replica (uA) | full scale (uA) |
+|---|---|---|---|---|---|---|
+| typ | 0.793 | 2.118 | 0.99920 | 1.01654 | 1.01763 | 25.948 |
+| slow | 0.884 | 1.772 | 0.99911 | 1.01254 | 1.01345 | 25.842 |
+| slow_hot | 0.789 | 1.750 | 0.99920 | 1.01078 | 1.01168 | 25.797 |
+| fast | 0.782 | 2.492 | 0.99921 | 1.02412 | 1.02539 | 26.146 |
+
+Almost all of the error is the mirror. MN1's drain sat on VBP, 0.9 to 1.7 V above MN0's, and the 1 um by 8 um hv NMOS gains 1 to 1.5% of current a volt there, so MN1 carried 1.16% (slow_hot) to 2.49% (fast) more than MN0. The spread over the corners follows VBP, which is highest at fast (VDD 3.6 V). The other terms are small:
+
+- The bench's 1 GOhm from the pin takes 0.79 nA of the reference (-0.08%).
+- The replica carried 0.09 to 0.13% more than MN1. The difference is the 1 TOhm shunt that the sign-off options put on every node, 2 pA a node on some 520 internal gate nodes on VBP. Without the shunts the same deck gave 25.922 uA at typ instead of 25.948 uA. This is a simulation artefact and is not on the chip.
+- A unit of the array carried the replica's current to 0.004%. Its source stack sat at the replica's VSD to 0.1 mV (cascode source 2.83516 V against 2.83507 V at typ), because both cascodes have VBC on their gates and the same current, and the cascode drain (S at 2.34 V against VBP at 2.12 V) moves it by 90 uV.
+- The dump switches' leakage is below 1 fA, and the output's own conductance moved full scale by 4.71e-5 LSB between 0 and 1.2 V in the first circuit's compliance run.
+
+The fix removes the cause instead of trimming a ratio. With MNC1 and MNC2 in, the same deck gives MN1/MN0 = 1.00013 at typ and 1.00019 at fast. What remains at typ is +0.04%: the bench's 1 GOhm (-0.08%), the mirror (+0.01%) and the simulator's shunts (+0.11%). No ratio is trimmed. Note that MN0 and MN1 are each one instance with m = 4, so under the kit's mismatch model each takes a single draw of W and L, while its VT draw is scaled for the four devices.
 
 ## Dump flag
 
 DUMP forces every section to the dump. It is high while RST_N is low, and while an internal flag is set. The flag is set while VDDL is missing and stays set after VDDL returns; only RST_N low with VDDL present clears it. At power-up it comes up set whichever supply rises first (a small cmim pulls it up with VDD). So after VDD comes up, and after any loss of VDDL, RST_N must be pulsed low with VDDL present before the DAC leaves zero.
 
 The VDDL sense is a weak hv NMOS (0.3 um by 10 um) with VDDL on its gate against 100 nA, so VDDL must reach about 0.8 V to read as present, and 100 nA more while it reads missing gives about 0.1 V of hysteresis. RST_N is shifted the same way. Both pull-ups hang on VBS, because latch edges kick VBD.
+
+The flag is unchanged from the first circuit. A transient of brace_bias alone (IREF on, VDD ramped in 10 us and in 1 ms, VDDL present from the start or rising 2 us after VDD, RST_N pulsed low for 1 us, then VDDL dropped for 1 us, then RST_N pulsed again) gave the same DUMP levels at typ, slow, slow_hot, fast, ff_hot_low_wcs and sf_hot: set after power-up, cleared by the pulse, set by the loss of VDDL and cleared by the second pulse. The first circuit's bias, run the same way with VDDL present from the start, gave the same levels.
+
+## Testbenches
+
+Both benches take the operating point with RST_N low, where the flag is forced clear and has a single DC solution, and then release the reset in time (RST_N rises over 100 ns from 100 ns). A DC sweep across the release is not safe: where a step fails to converge, ngspice restarts the operating point from scratch, and the flag comes back set, as it does at power-up (doc/notes, bias-static-release). Both print dump_v, the highest DUMP level where they measure, and say so when it is high.
+
+benches/fullscale.sp holds IOUT at 1.2 V with every section bit high and the latches transparent, and averages the meter's current from 1.5 to 2.5 us. It also prints iout_drift_ua, the change from the microsecond before, which was at most 7.4e-5 uA. benches/compliance.sp holds IOUT at -0.1 V through the release, then ramps it to 1.3 V and back at 0.5 V/us. Each 10 mV level from 0 to 1.2 V is read on both slopes and the two readings are averaged, which cancels the current into the output's capacitance (about 40 nA) and the bias lines' slow drift. The figure is limited by the ramp rate: an earlier version of the deck that ramped twice as fast read 0.0018 LSB at slow, and the first compliance deck, a DC sweep that kept the flag at slow with this bias, read 4.8e-5 LSB and 25.5013 uA (ngspice 45 on that deck with the sign-off header for slow, 2026-12-20). Both set `.option trtol=1 xmu=0.4` (doc/notes, bias-bench-transient).
+
+## Results
+
+Every figure below is from `signoff sim` on 2026-12-20, on the netlists that `make views` builds from this tree. The margins are to the limits of 24.735 and 26.265 uA, in percent of 25.5 uA, and dump_v is the highest DUMP level over the window where the current is read.
+
+| Row | Corner | Figure | dump_v (V) | Margin to the lower and upper limit |
+|---|---|---|---|---|
+| fullscale | typ | 25.509 uA | 8.0e-10 | 3.04%, 2.96% |
+| fullscale | slow | 25.501 uA | -1.6e-11 | 3.01%, 2.99% |
+| fullscale | slow_hot | 25.504 uA | 2.4e-8 | 3.01%, 2.99% |
+| fullscale | fast | 25.516 uA | 4.0e-9 | 3.06%, 2.94% |
+| fullscale | sf_cold | 25.513 uA | 8.4e-10 | 3.05%, 2.95% |
+| fullscale | sf_hot | 25.506 uA | 9.9e-8 | 3.02%, 2.98% |
+| fullscale | fs_cold | 25.514 uA | -8.9e-11 | 3.05%, 2.95% |
+| fullscale | fs_hot | 25.507 uA | 3.3e-8 | 3.03%, 2.97% |
+| fullscale | ss_cold_high | 25.511 uA | -6.3e-11 | 3.04%, 2.96% |
+| fullscale | ss_hot_bcs | 25.504 uA | 2.4e-8 | 3.01%, 2.99% |
+| fullscale | ff_hot_low_wcs | 25.509 uA | 1.6e-7 | 3.04%, 2.96% |
+| fullscale | ff_cold_wcs | 25.516 uA | 4.0e-9 | 3.06%, 2.94% |
+| compliance | slow | 0.00074 LSB, full scale 25.501 uA | 4.7e-10 | limit 0.25 LSB |
+
+The figures come from one run, `signoff sim runs/brace-crossed.toml fullscale compliance --corner typ,slow,slow_hot,fast,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_high,ss_hot_bcs,ff_hot_low_wcs,ff_cold_wcs -j 2 --out build/signoff/bias`, and the compliance row's own run, `signoff sim signoff/brace.toml compliance --corner slow --out build/signoff/bias`, gave the same figure. A fullscale run takes about 28 s of CPU and a compliance run about 52 s. Compliance, which the row takes at slow only, read 0.0010 to 0.0015 LSB at the other 3.0 and 3.3 V corners and 0.0040 to 0.0081 LSB at the 3.6 V corners, still 30 times under the limit.
+
+The cascodes raised VBC by 3 to 6 mV over the corners, because MN2 no longer carries 1.2 to 2.5% extra, so the source stack's VSD margin above its 1% loss point is that much smaller than the 0.09 to 0.1 V above.
+
+Under mismatch, full scale spreads with a standard deviation of 1.65% at typ (seeds 1 to 30 of the kit's mismatch models on brace_bias and the array alone, section lines held, 2026-12-20). With MN0 and MN1 kept free of mismatch it was 0.61%, so about 1.5% comes from that pair, with 32 um2 of gate each. No row bounds this, since the fullscale row is taken without mismatch.
+
+The settling bench, run on this tree with the cascoded bias (`signoff sim signoff/brace.toml settling --corner typ,slow_hot -j 2 --out build/signoff/bias`), gave 350.46 ns at typ and 429.41 ns at slow_hot, with VBP moving at most 0.031 mV.
 
 ## Ports
 

@@ -10,9 +10,9 @@ LEAVES := brace_unit brace_switch brace_clock brace_latch brace_bias brace_load
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 GENERATED := xschem/brace_unit.sch xschem/brace_switch.sch spice/brace_array.spice \
 	benches/function_stimulus.inc benches/power_stimulus.inc benches/static_decoder.inc \
-	benches/inl_walk.inc benches/testmode_walk.inc
+	benches/static_sweep.inc
 
-.PHONY: all views netlists generated test signoff check sequencing linearity linearity-typ clean
+.PHONY: all views netlists generated test signoff check sequencing crossed alternating-long linearity clean
 
 all: views signoff
 
@@ -31,7 +31,7 @@ xschem/brace_unit.sch xschem/brace_switch.sch &: brace/sizing.py brace/hv_pmos_c
 spice/brace_array.spice: brace/array.py
 	$(PYTHON) -m brace.array
 
-benches/function_stimulus.inc benches/power_stimulus.inc benches/static_decoder.inc benches/inl_walk.inc benches/testmode_walk.inc &: benches/stimulus.py
+benches/function_stimulus.inc benches/power_stimulus.inc benches/static_decoder.inc benches/static_sweep.inc &: benches/stimulus.py
 	$(PYTHON) benches/stimulus.py
 
 # xschem needs a .xschem folder in HOME, and memory undo so parallel runs don't collide
@@ -44,21 +44,37 @@ test: views
 	$(PYTHON) -m pytest -q tests
 
 signoff: views
+	signoff run signoff/brace_array.toml
 	signoff run signoff/brace.toml
 
-# power sequencing at typical, too long for CI; its figures are recorded in doc/runs.md
+# Runs too long for CI; their figures are recorded in doc/runs.md. Each writes its own folder under
+# build/runs, and signoff sim runs the corners side by side.
+RUNS := $(BUILD)/runs
+CORNERS := typ,slow,slow_hot,fast
+CROSSED := sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_high,ss_hot_bcs,ff_hot_low_wcs,ff_cold_wcs
+
+# power sequencing at every corner with VDD ramps of 10 us and 1 ms, VDD last with CLK stopped high,
+# and a few mismatch samples of the slow ramp at typ
 sequencing: views
-	signoff sim runs/brace-long.toml sequencing_vdd_first --corner typ
-	signoff sim runs/brace-long.toml sequencing_vddl_first --corner typ
+	signoff sim runs/brace-long.toml sequencing_vdd_first sequencing_vddl_first --corner $(CORNERS) \
+	  --samples 0 --at ramp=1e-5,1e-3 --out $(RUNS)/sequencing
+	signoff sim runs/brace-long.toml sequencing_vddl_first --corner $(CORNERS) --samples 0 \
+	  --at clk_high=1 --out $(RUNS)/sequencing-clk-high
+	signoff sim runs/brace-long.toml sequencing_vdd_first sequencing_vddl_first --corner typ \
+	  --at ramp=1e-3 --out $(RUNS)/sequencing-mismatch
 
-# INL and test-mode walks, about 40 min a run (doc/cpu.md): the rows' own 20 samples at their corners,
-# about 8.5 hours on 8 cores as estimated from one run of each, or one run of each at typ without
-# mismatch; results go in doc/runs.md
+# each block's shortest bench once at the crossed corners
+crossed: views
+	signoff sim runs/brace-crossed.toml fullscale latch settling inl --corner $(CROSSED) --samples 0 \
+	  --out $(RUNS)/crossed
+
+# the inl and testmode rows with their own samples and corners, about 7 minutes a run
 linearity: views
-	signoff sim runs/brace-long.toml inl testmode
+	signoff sim runs/brace-long.toml inl testmode --out $(RUNS)/linearity
 
-linearity-typ: views
-	signoff sim runs/brace-long.toml inl testmode --corner typ --samples 0
+# ten periods of the 2 MS/s alternating run at every corner
+alternating-long: views
+	signoff sim runs/brace-long.toml alternating_long --corner $(CORNERS) --out $(RUNS)/alternating
 
 clean:
 	rm -rf $(BUILD)

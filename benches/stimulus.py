@@ -15,16 +15,20 @@ POWER_CODES = [0, 255] * 7
 
 # The INL and test-mode benches walk the swept index in time: one index a period, each move a ramp
 # of 2 x WALK_EDGE_NS, and the output read WALK_READ_NS before the next move. A period is 8 load
-# time constants (47 kOhm with 1.05 pF), so a 1 LSB step leaves 3e-4 LSB.
+# time constants (47 kOhm with 1.05 pF), so a 1 LSB step leaves 3e-4 LSB. The walk starts in reset,
+# where the dump flag has one solution, and the first move releases RST_N over RELEASE_EDGE_NS; a DC
+# sweep through the release can restart from scratch and bring the flag back set (doc/notes,
+# bias-static-release).
 WALK_PERIOD_NS = 400
 WALK_EDGE_NS = 1
 WALK_READ_NS = 1
+RELEASE_EDGE_NS = 100
 INL_INDICES = 256
 TESTMODE_INDICES = 276
-# Periods that an index is held where it is reached by a large step. The all-off test state follows
-# full scale: after one period the tail of that 255 LSB step still held the output 0.2 LSB high at
-# typ, which every test-mode step then lost (doc/notes, sim-testmode-walk).
-WALK_HOLD = {256: 5}
+# Periods that an index is held where it is reached by a large step or by the release. The all-off
+# test state follows full scale: after one period the tail of that 255 LSB step still held the
+# output 0.2 LSB high at typ, which every test-mode step then lost (doc/notes, sim-testmode-walk).
+WALK_HOLD = {0: 2, 256: 5}
 
 
 def function_states():
@@ -112,17 +116,17 @@ def walk_instants(count):
     return [(end - WALK_READ_NS) * 1e-9 for end in walk_starts(count)[1:]]
 
 
-def walk_readings(path, count):
-    """VOUT at the walk's reading instants of indices 0 to count - 1, from a wrdata table of v(vout)."""
+def walk_readings(path, count, node="v(vout)"):
+    """A node's voltage at the walk's reading instants of indices 0 to count - 1, from a wrdata table."""
     import numpy as np
 
     from brace.readings import read_wrdata
 
-    wave = read_wrdata(path, "time", "v(vout)")
+    wave = read_wrdata(path, "time", node)
     instants = walk_instants(count)
     if wave["time"][-1] < instants[-1]:
         raise ValueError(f"{path} ends at {wave['time'][-1]:g} s, before the last reading at {instants[-1]:g} s")
-    return np.interp(instants, wave["time"], wave["v(vout)"])
+    return np.interp(instants, wave["time"], wave[node])
 
 
 def walk(count):
@@ -130,12 +134,21 @@ def walk(count):
     or WALK_HOLD periods.
 
     A move from n to n + 1 crosses n + 0.5 after WALK_EDGE_NS, where the decoder has ramped the
-    section bits to n + 1's values; the second half of the move changes no bit.
+    section bits to n + 1's values; the second half of the move changes no bit. The first move takes
+    RELEASE_EDGE_NS a half, in 20 steps, and RST_N rises over its second half.
     """
-    edge, starts = WALK_EDGE_NS, walk_starts(count)
+    starts = walk_starts(count)
     points = [(0, -1)]
     for index, start in zip(range(-1, count - 1), starts):
-        points += [(start, index), (start + 2 * edge, index + 1)]
+        if index < 0:
+            # Corners hold the time step short through the release, and for 60 ns after it while the
+            # bias's reset logic switches: a step that failed there never recovered (doc/notes,
+            # sim-walk-tolerance).
+            points += [(start + RELEASE_EDGE_NS * k / 10, round(index + k / 20, 2)) for k in range(21)]
+            end = start + 2 * RELEASE_EDGE_NS
+            points += [(end + 2 * k, 0) for k in range(1, 31)]
+        else:
+            points += [(start, index), (start + 2 * WALK_EDGE_NS, index + 1)]
     points.append((starts[-1], count - 1))
     body = " ".join(f"{time}n {index}" for time, index in points)
     return "\n".join([

@@ -12,7 +12,9 @@ from brace.testmode import READINGS, rebuild_error_lsb  # noqa: E402
 
 if TESTMODE_INDICES != CODES + READINGS:
     raise SystemExit(f"the walk has {TESTMODE_INDICES} indices, not {CODES} codes and {READINGS} readings")
-vout = walk_readings(Path(os.environ["SIGNOFF_DIR"], "testmode.txt"), TESTMODE_INDICES)
+table = Path(os.environ["SIGNOFF_DIR"], "testmode.txt")
+print(f"dump_max_v = {walk_readings(table, TESTMODE_INDICES, 'v(xdut.dump)').max():.4f}")
+vout = walk_readings(table, TESTMODE_INDICES)
 direct, readings = vout[:CODES], vout[CODES:]
 
 print(f"rebuild_error_lsb = {rebuild_error_lsb(readings, direct):.5f}")

@@ -77,3 +77,21 @@ def settling_time(time, signal, t0, final, half_band):
 def step_settling(time, signal, clock, final, half_band, after=None):
     """Settling time of the step launched by the first falling clock edge after `after`."""
     return settling_time(time, signal, falling_edge(time, clock, after), final, half_band)
+
+
+def wrong_way_excursion(time, signal, t0, t1, start, final):
+    """Largest move of signal beyond its start level, against the step's direction, from t0 to t1.
+
+    A step from 0 to full scale that first dips 18 mV below 0 gives 0.018 V, and one from full scale
+    to 0 that first rises above full scale gives that rise. A signal that never crosses its start
+    level the wrong way gives 0.
+    """
+    time, signal = as_waveform(time, signal, "signal")
+    start, final, t0, t1 = float(start), float(final), float(t0), float(t1)
+    if not (np.isfinite(start) and np.isfinite(final)) or start == final:
+        raise ValueError(f"a step from {start:g} to {final:g} has no direction")
+    if not time[0] <= t0 < t1 <= time[-1]:
+        raise ValueError(f"window {t0:g} to {t1:g} s is not inside the record, {time[0]:g} to {time[-1]:g} s")
+    window = (time >= t0) & (time <= t1)
+    against = (start - signal[window]) * np.sign(final - start)
+    return float(max(against.max(), 0.0))

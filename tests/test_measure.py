@@ -7,7 +7,7 @@ import pytest
 
 from brace.linearity import endpoint_fit, inl_max_lsb
 from brace.readings import read_wrdata
-from brace.settling import falling_edge, settling_time, step_settling
+from brace.settling import falling_edge, settling_time, step_settling, wrong_way_excursion
 from brace.testmode import rebuild_error_lsb, rebuild_inl, rebuild_levels
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -188,6 +188,42 @@ def test_settling_refuses_bad_arguments(t0, final, half_band, reason):
     time, signal = step_record(0.0, 1.0)
     with pytest.raises(ValueError, match=reason):
         settling_time(time, signal, t0, final, half_band)
+
+
+def glitch_record(start, final, kick):
+    # a step at 2 us that first moves `kick` volts the wrong way for 10 ns, then settles
+    time, signal = step_record(start, final)
+    first = (time >= 2e-6) & (time < 2.01e-6)
+    return time, np.where(first, start - kick * np.sign(final - start), signal)
+
+
+@pytest.mark.parametrize("start, final, kick", [(0.0, 1.2, 0.018), (1.2, 0.0, 0.075)])
+def test_wrong_way_excursion_of_either_step(start, final, kick):
+    time, signal = glitch_record(start, final, kick)
+    assert wrong_way_excursion(time, signal, 1.9e-6, 2.9e-6, start, final) == pytest.approx(kick, abs=1e-12)
+
+
+@pytest.mark.parametrize("start, final", [(0.0, 1.2), (1.2, 0.0)])
+def test_a_move_the_right_way_is_no_excursion(start, final):
+    time, signal = step_record(start, final)
+    assert wrong_way_excursion(time, signal, 1.9e-6, 2.9e-6, start, final) == 0.0
+
+
+def test_excursion_outside_the_window_is_not_counted():
+    time, signal = glitch_record(0.0, 1.2, 0.05)
+    assert wrong_way_excursion(time, signal, 2.5e-6, 2.9e-6, 0.0, 1.2) == 0.0
+
+
+@pytest.mark.parametrize("t0, t1, start, final, reason", [
+    (1.9e-6, 2.9e-6, 0.5, 0.5, "no direction"),
+    (1.9e-6, 2.9e-6, np.nan, 1.0, "no direction"),
+    (1.9e-6, 4e-6, 0.0, 1.0, "not inside"),
+    (2.5e-6, 2.0e-6, 0.0, 1.0, "not inside"),
+])
+def test_excursion_refuses_bad_arguments(t0, t1, start, final, reason):
+    time, signal = step_record(0.0, 1.0)
+    with pytest.raises(ValueError, match=reason):
+        wrong_way_excursion(time, signal, t0, t1, start, final)
 
 
 def test_clock_without_a_falling_edge_is_an_error():

@@ -4,4 +4,4 @@ The INL and test-mode benches hold CLK low and step the code in one .dc sweep. W
 
 Two faults in the bench made it worse and are fixed. The decoder's bits took `floor()` of a B-source node, which holds a whole number only to the solver's round-off, so a bit could flip between Newton iterations. Every comparison now keeps half a step away from the whole numbers. And the reset was released in one step, which restarted the operating point and could leave the dump flag set.
 
-The fix at the cause is a latch whose transparent path has no regenerative loop, with memory acting only while CLK is high. Until it is in, the INL and test-mode benches walk the codes in time instead of sweeping them (about 40 minutes a run, doc/cpu.md), run from runs/brace-long.toml, and their rows stand in signoff/pending.
+The latch now has no regenerative loop while transparent and keeps its memory only while CLK is high (doc/latch.md), so the fold is gone. A sweep of the whole core still costs hundreds of iterations a flip, for other reasons (doc/notes, sim-dc-sweep-attempts), and the INL and test-mode benches still walk the codes in time, outside CI.

@@ -54,14 +54,14 @@ CORNERS := typ,slow,slow_hot,fast
 CROSSED := sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_high,ss_hot_bcs,ff_hot_low_wcs,ff_cold_wcs
 
 # power sequencing at every corner with VDD ramps of 10 us and 1 ms, VDD last with CLK stopped high,
-# and a few mismatch samples of the slow ramp at typ
+# and a few mismatch samples of the fast ramp at typ
 sequencing: views
 	signoff sim runs/brace-long.toml sequencing_vdd_first sequencing_vddl_first --corner $(CORNERS) \
 	  --samples 0 --at ramp=1e-5,1e-3 --out $(RUNS)/sequencing
 	signoff sim runs/brace-long.toml sequencing_vddl_first --corner $(CORNERS) --samples 0 \
 	  --at clk_high=1 --out $(RUNS)/sequencing-clk-high
 	signoff sim runs/brace-long.toml sequencing_vdd_first sequencing_vddl_first --corner typ \
-	  --at ramp=1e-3 --out $(RUNS)/sequencing-mismatch
+	  --at ramp=1e-5 --out $(RUNS)/sequencing-mismatch
 
 # each block's shortest bench once at the crossed corners
 crossed: views

@@ -5,9 +5,7 @@ BRACE 2 MS/s alternating run: code 0 and 255 alternating, four periods
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(clk) v(xdut.vbp) v(xdut.vswl)
-dc VPREP -1 1 0.01
-wrdata alternating_dc.txt v(vout)
+save v(vout) v(clk) v(xdut.vbp) v(xdut.vswl) v(xdut.dump)
 tran 1n $&alternating_stop 0 4n
-wrdata alternating.txt v(vout) v(clk) v(xdut.vbp) v(xdut.vswl)
+wrdata alternating.txt v(vout) v(clk) v(xdut.vbp) v(xdut.vswl) v(xdut.dump)
 .endc

@@ -1,6 +1,7 @@
 * brace_core and brace_load through supply sequences. Every section bit follows VDDL, as
 * flip-flops that woke at 1 would, until RST_N has been pulsed low; RST_N itself follows VDDL,
-* as a pull-up to the logic rail would hold it. The first code is written at CODE_AT.
+* as a pull-up to the logic rail would hold it. The including deck sets the VDD ramp time (ramp)
+* and whether CLK is stopped low or high (clk_high 0 or 1).
 
 .include ../spice/brace_core.spice
 
@@ -33,7 +34,9 @@ R15 SELIN SEL15 1k
 R16 SELIN SEL16 1k
 R17 SELIN SEL17 1k
 R18 SELIN SEL18 1k
-VCLK CLK 0 DC 0
+* CLK stopped low, or high with the logic rail until it falls to write the first code
+BCLK CLKIN 0 V = {clk_high}*v(VDDL)*(1 - v(CODEON)/{vddl})
+RCLK CLKIN CLK 1k
 
 XDUT VDD VDDL 0 IREF CLK RST_N SEL18 SEL17 SEL16 SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 VOUT brace_core
 XLOAD VOUT 0 brace_load

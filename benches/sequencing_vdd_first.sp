@@ -1,11 +1,12 @@
 BRACE power sequencing: VDD first, then VDDL, which later drops and returns
-VDD VDD 0 PWL(0 0 10u {vdd})
-VDDL VDDL 0 PWL(0 0 20u 0 30u {vddl} 50u {vddl} 51u 0 60u 0 61u {vddl})
+.param ramp=10u clk_high=0
+VDD VDD 0 PWL(0 0 {ramp} {vdd})
+VDDL VDDL 0 PWL(0 0 {ramp + 10u} 0 {ramp + 20u} {vddl} {ramp + 40u} {vddl} {ramp + 41u} 0 {ramp + 50u} 0 {ramp + 51u} {vddl})
 
 * RST_N pulse, and the first code
-VPULSE PULSE 0 PWL(0 0 80u 0 80.1u {vddl} 82u {vddl} 82.1u 0)
-VDONE RESETDONE 0 PWL(0 0 80u 0 80.1u {vddl})
-VCODE CODEON 0 PWL(0 0 90u 0 90.1u {vddl})
+VPULSE PULSE 0 PWL(0 0 {ramp + 70u} 0 {ramp + 70.1u} {vddl} {ramp + 72u} {vddl} {ramp + 72.1u} 0)
+VDONE RESETDONE 0 PWL(0 0 {ramp + 70u} 0 {ramp + 70.1u} {vddl})
+VCODE CODEON 0 PWL(0 0 {ramp + 80u} 0 {ramp + 80.1u} {vddl})
 .include sequencing.inc
 
 * as in the other long transients, the default truncation tolerance stalls the step; and with the
@@ -13,9 +14,9 @@ VCODE CODEON 0 PWL(0 0 90u 0 90.1u {vddl})
 * integration runs through
 .option trtol=1 method=gear
 
-.tran 10n 120u 0 200n
+.tran 10n {ramp + 110u} 0 200n
 
 * the output before the first code, in LSB of 4.7 mV, and full scale after it
-.meas tran vout_before_code_v max v(vout) from=0 to=90u
+.meas tran vout_before_code_v max v(vout) from=0 to={ramp + 80u}
 .meas tran vout_before_code_lsb param='vout_before_code_v/4.7e-3'
-.meas tran vout_code_v find v(vout) at=119u
+.meas tran vout_code_v find v(vout) at={ramp + 109u}

@@ -1,11 +1,12 @@
 BRACE power sequencing: VDDL first, then VDD
-VDD VDD 0 PWL(0 0 20u 0 30u {vdd})
+.param ramp=10u clk_high=0
+VDD VDD 0 PWL(0 0 20u 0 {20u + ramp} {vdd})
 VDDL VDDL 0 PWL(0 0 10u {vddl})
 
 * RST_N pulse, and the first code
-VPULSE PULSE 0 PWL(0 0 50u 0 50.1u {vddl} 52u {vddl} 52.1u 0)
-VDONE RESETDONE 0 PWL(0 0 50u 0 50.1u {vddl})
-VCODE CODEON 0 PWL(0 0 60u 0 60.1u {vddl})
+VPULSE PULSE 0 PWL(0 0 {ramp + 40u} 0 {ramp + 40.1u} {vddl} {ramp + 42u} {vddl} {ramp + 42.1u} 0)
+VDONE RESETDONE 0 PWL(0 0 {ramp + 40u} 0 {ramp + 40.1u} {vddl})
+VCODE CODEON 0 PWL(0 0 {ramp + 50u} 0 {ramp + 50.1u} {vddl})
 .include sequencing.inc
 
 * as in the other long transients, the default truncation tolerance stalls the step; and with the
@@ -13,9 +14,9 @@ VCODE CODEON 0 PWL(0 0 60u 0 60.1u {vddl})
 * integration runs through
 .option trtol=1 method=gear
 
-.tran 10n 80u 0 200n
+.tran 10n {ramp + 70u} 0 200n
 
 * the output before the first code, in LSB of 4.7 mV, and full scale after it
-.meas tran vout_before_code_v max v(vout) from=0 to=60u
+.meas tran vout_before_code_v max v(vout) from=0 to={ramp + 50u}
 .meas tran vout_before_code_lsb param='vout_before_code_v/4.7e-3'
-.meas tran vout_code_v find v(vout) at=79u
+.meas tran vout_code_v find v(vout) at={ramp + 69u}

@@ -44,8 +44,8 @@ def falling_edge(time, clock, after=None):
 def settling_time(time, signal, t0, final, half_band):
     """Time from t0 to the last entry of signal into final +/- half_band.
 
-    The final value comes from the caller (a DC operating point of the same code),
-    not from the end of the record. A signal outside the band at the end of the record
+    The final value comes from the caller (the level at the end of the code's hold, see
+    held_level), not from the end of the step's own record. A signal outside the band at the end of the record
     has not settled, which is an error. A signal that never leaves the band after t0
     gives 0.
     """
@@ -72,6 +72,36 @@ def settling_time(time, signal, t0, final, half_band):
     fraction = (error[last] - edge) / (error[last] - error[last + 1])
     entry = time[last] + fraction * (time[last + 1] - time[last])
     return float(entry - t0)
+
+
+def held_level(time, signal, end, span, floor, longest=10e-6):
+    """Settled level of a held code, and the tail added to its last reading.
+
+    The bench holds each code for several settling times and reads it at `end`, `end - span` and
+    `end - 2 span`, at the same phase of the clock. A last move (end - span to end) under `floor`
+    leaves the last reading as the level. A larger one must shrink from the move before it by a
+    ratio r, as a decaying exponential does, with a time constant -span / ln(r) no longer than
+    `longest`, and the rest of that geometric tail, move * r / (1 - r), is added. Anything else
+    has not settled in the hold, which is an error.
+    """
+    time, signal = as_waveform(time, signal, "signal")
+    end, span, floor = float(end), float(span), float(floor)
+    if not span > 0:
+        raise ValueError(f"span is {span:g}, it must be positive")
+    if not floor > 0:
+        raise ValueError(f"floor is {floor:g}, it must be positive")
+    if not time[0] <= end - 2 * span < end <= time[-1]:
+        raise ValueError(f"{end - 2 * span:g} to {end:g} s is not inside the record, {time[0]:g} to {time[-1]:g} s")
+    first, middle, last = np.interp([end - 2 * span, end - span, end], time, signal)
+    before, move = middle - first, last - middle
+    if abs(move) < floor:
+        return float(last), 0.0
+    ratio = move / before if before != 0 else np.inf
+    if not 0 < ratio < np.exp(-span / longest):
+        raise ValueError(f"the hold still moves {move:+g} after {before:+g}: not a settling tail "
+                         f"with a time constant under {longest:g} s")
+    tail = move * ratio / (1 - ratio)
+    return float(last + tail), float(tail)
 
 
 def step_settling(time, signal, clock, final, half_band, after=None):

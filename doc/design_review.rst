@@ -1,7 +1,7 @@
 BRACE plan review
 =================
 
-The plan was reviewed before design by working concrete failing cases through it, and a second review added two more cases (11 and 12). Rows 13 to 15 are faults that design and simulation of the first circuit found in the plan's blocks. Each row gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. A fix whose test has not run yet says so in the last column.
+The plan was reviewed before design by working concrete failing cases through it, and a second review added two more cases (11 and 12). Rows 13 to 15 are faults that design and simulation of the first circuit found in the plan's blocks. The second step's review is in its own table below. Each row gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. A fix whose test has not run yet says so in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed before design by working concrete failing cases through it
      - One shared VSWL node for all 19 drivers: on a full-scale step the switch gates dump up to 0.6 pC into it, both switches of every section turn off together, and the cascodes kick VBP.
      - serious
      - Each driver returns to its own local node, held by a PMOS source-follower clamp to VSS with VSWL on its gate and a 50 nA standing current; GP and GN have separate nodes (NLP, NLN). VSWL, VBP and VBC are decoupled with cap_cmim.
-     - Settling bench prints the largest VBP and VSWL excursions (0.020 to 0.028 mV and 58.3 to 75.4 mV over the four corners, `signoff sim signoff/brace.toml settling`, 2026-12-20); settling and function rows. The 2 MS/s alternating run is not built yet (signoff/pending).
+     - Settling bench prints the largest VBP and VSWL excursions (0.020 to 0.028 mV and 58.3 to 75.4 mV over the four corners, `signoff sim signoff/brace.toml settling`, 2026-12-20); settling and function rows; the 2 MS/s alternating row (alternating_settle, in CI at slow_hot) prints the VSWL and VBP drift.
    * - 2
      - Unit sigma underestimated: the paper's pair formula used for single devices, no width and length draws, matching taken at the wrong overdrive.
      - serious
      - The sizing tool uses the kit's per-device A_VT and A_beta, adds the 3 nm width and length draws, and takes matching at fast and -40 C.
-     - pytest hand cases and a seeded Monte Carlo of 200 units on the kit (0.997% against the tool's 0.999% at fast). The inl rows with 20 samples have no bench in the CI configuration yet (see signoff/pending).
+     - pytest hand cases and a seeded Monte Carlo of 200 units on the kit (0.997% against the tool's 0.999% at fast). The inl rows with 20 samples run outside CI (row 2.10).
    * - 3
      - The source needs L of 15 to 35 um, beyond the model's 10 um.
      - serious
      - The source is a stack of two separate 0.35 um by 8 um instances, the same in schematic and layout.
-     - pytest check that every written device is inside the model's range. LVS of the drawn array is not built yet.
+     - pytest check that every written device is inside the model's range; LVS of the drawn array (signoff/brace_array.toml) matches its 765 devices.
    * - 4
      - The statistical margin covered one saturation condition, the cascoded cell has three.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before design by working concrete failing cases through it
      - VDD up with VDDL missing: every level shifter falls to a random side and VOUT sits at a random code.
      - serious
      - A VDDL sense in brace_bias sets a dump flag in the VDD domain while VDDL is below about 0.8 V.
-     - Power-sequencing runs (make sequencing), both orders at typ: VOUT at or under 0.451 LSB before the first code (doc/runs.md). Not run at the other corners.
+     - Power-sequencing runs (make sequencing) at every corner (doc/runs.md, row 2.8).
    * - 6
      - Ratioed shifters sized to the corners stick at VDD 3.6 V with VDDL 1.08 V, a pair that no corner holds.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before design by working concrete failing cases through it
      - The output time constant left out the bench's 50 fF comparator load.
      - minor
      - C is 1.10 pF at wcs, 0.05 pF of load and at most 0.10 pF on IOUT.
-     - Settling row at every corner (430.47 ns at slow_hot on the schematic, `signoff sim signoff/brace.toml settling`, 2026-12-20); the extracted IOUT net is not built yet.
+     - Settling row at every corner on the extracted array; the settling bench prints IOUT's estimated Cpar (row 2.7).
    * - 10
      - The function bench listed 15 codes and called them 16.
      - minor
@@ -66,11 +66,11 @@ The plan was reviewed before design by working concrete failing cases through it
      - VDDL drops and returns with VDD up and CLK stopped: the detector lets go above 0.8 V while the 19 SEL flip-flops wake in any state, so VOUT can go to full scale.
      - serious
      - The flag stays set after VDDL returns and only RST_N low with VDDL present clears it. The bias port table says so, and the sequencing run starts with every section bit at 1.
-     - Sequencing run VDD first, VDDL dropping and returning with every section bit at 1 (make sequencing): VOUT stayed at or under 0.451 LSB until the first code, at typ only (doc/runs.md).
+     - Sequencing run VDD first, VDDL dropping and returning with every section bit at 1 (make sequencing), at every corner (doc/runs.md).
    * - 12
      - The settling bench took its final value from the waveform at 1 us, while VBP was still settling, and could pass a step that missed 0.5 LSB.
      - serious
-     - The final value of each code comes from a DC solution with the same section bits, and the bench times the last entry into the band around it.
+     - Each code is held 3 us after its step, and its final value is the hold's last reading plus the rest of its decaying tail, from readings one and two clock periods earlier; a hold that is not settling that way is an error. The bench times the last entry into the band around that value. (A DC solution gave the final value at first; it could restart and set the dump flag, row 2.9.)
      - settling bench (settling_post.py and brace.settling), met at every corner on the schematic (430.47 ns worst, at slow_hot).
    * - 13
      - The detector's pull-ups shared VBD with the latches' standing-current devices, so latch edges could lift the sense nodes and set the dump flag.
@@ -80,10 +80,85 @@ The plan was reviewed before design by working concrete failing cases through it
    * - 14
      - The INL and test-mode benches cross a fold of the latch at every section flip, about 1,500 Newton iterations of the whole core each, so a sample takes hours against the plan's 60 s.
      - serious
-     - For now the benches walk the codes in time, 400 ns a code, about 40 minutes a run (runs/brace-long.toml). The fix at the cause, a latch whose transparent path has no regenerative loop, is not built yet.
-     - Not covered yet: the inl and testmode rows and the latch stand in signoff/pending; doc/cpu.md gives the cost.
+     - The latch now has no loop while transparent (row 2.1), but a DC sweep of the core is still out of reach (row 2.10); the benches walk the codes in time, about 9 minutes a run on the extracted array.
+     - The inl and testmode rows stand in signoff/pending; doc/cpu.md gives the cost.
    * - 15
      - Found in simulation of the first circuit: every latch shifted CLK itself, sinking its shifter's charge into the one CLK driver. At slow the 19 sources lifted the driver's low level to 0.25 V and no latch opened.
      - serious
      - One clock cell, brace_clock, shifts CLK once and buffers it to the latches in the VDD domain.
      - Latch bench with brace_clock and all 19 latches on OPEN (latch_delay row); settling and function rows at slow (doc/notes, latch-clock-load).
+
+Second step: corners, mismatch and the drawn array
+--------------------------------------------------
+
+After the first circuit, the plan was changed for a latch with no loop while transparent, the inl and testmode rows in CI, crossed corners, a 2 MS/s row and the drawn array, and reviewed again in the same way. Rows 2.1 to 2.9 are that review's findings. Rows 2.10 to 2.12 are faults that the work on them found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 2.1
+     - The first-cut latch is regenerative while transparent, so the INL sweep folds at every section flip and a sample takes 40 minutes; the main figure has never run under mismatch.
+     - serious
+     - brace_latch has no loop while CLK is low: a shifter against a current-source pull-up, a keeper switched in only while CLK is high, and drivers without an interlock (doc/latch.md). A DC sweep of SEL on one latch moves the gates monotonically, the same up and down within 0.25 mV.
+     - The DC sweep of the core is still out of reach (row 2.10), so the inl and testmode rows stay in signoff/pending with their figures from the walk in time (doc/runs.md).
+   * - 2.2
+     - Full scale 1.8% high at typ and 0.47% under the upper limit at fast.
+     - serious
+     - The cause was the reference mirror: MN1's drain sat on VBP, 1 to 1.7 V above MN0's, and the 1u/8u NMOS gains 1.2 to 1.5% a volt. MN1 and MN2 are cascoded from a line at the mirror's own current density (doc/bias.md).
+     - fullscale row at every corner; 25.501 to 25.516 uA at the four locked and eight crossed corners on the schematic array (doc/runs.md).
+   * - 2.3
+     - At slow_hot the 255 to 0 step first rises 16 LSB above full scale for about 10 ns, and the 0 to 255 step dips below zero.
+     - minor
+     - The swing of the turning-off switch gate couples through the output switches' gate-drain overlap into IOUT (doc/notes, settling-glitch). No fix went in: one that cancels the charge costs IOUT capacitance and so settling margin.
+     - The settling bench prints glitch_rise_lsb and glitch_fall_lsb at every corner, with no limit.
+   * - 2.4
+     - A swap of two units between sections keeps the netlist and escapes LVS and the inl row.
+     - serious
+     - The planted layout fault puts one U1 unit on the U2 line (15 and 17 units); the layout script prints each section's centroid.
+     - [[fault]] in signoff/brace_array.toml, caught by LVS; centroid report of make layout.
+   * - 2.5
+     - CI over its budget with the function run at 33 minutes a corner, the INL samples at 120 s and the 2 MS/s run at every corner.
+     - serious
+     - The 2 MS/s row runs at one corner with four periods; ten periods at every corner are a recorded run. The inl and testmode rows stay outside CI (row 2.10).
+     - doc/cpu.md and the CI wall time of each landing.
+   * - 2.6
+     - An interlock switched in only while CLK is high never acts, so both switches could be off together for a few ns.
+     - minor
+     - The crossing comes from skewed edges: each gate falls through a strong NMOS and rises through a weak PMOS one inverter later.
+     - The latch bench prints both_off_ns, the time both gates sit above 0.6 V below S: zero at the four locked and eight crossed corners and all four supply pairs.
+   * - 2.7
+     - Only the array is drawn, so Cpar on IOUT can't be checked on an extracted net.
+     - minor
+     - Cpar stays the schematic's estimate, printed by the settling deck.
+     - The settling bench prints cpar_ff: IOUT's capacitance less the load's cmim and the comparator, at the reset state, where the junctions on IOUT are widest.
+   * - 2.8
+     - Power sequencing ran at typ only, with a 10 us ramp, and reached 0.451 LSB.
+     - serious
+     - See doc/runs.md, Power sequencing.
+     - make sequencing at every corner with ramps of 10 us and 1 ms, VDD last with CLK stopped high, and four mismatch samples.
+   * - 2.9
+     - A DC sweep through the reset release can restart and leave the bistable dump flag set.
+     - serious
+     - No bench sweeps through the release any more. The fullscale and compliance benches take the operating point in reset and release it in time; the settling and alternating benches read each settled level at the end of a hold in their transient; the inl and testmode walks release it over 200 ns with the time step held short; every one of these benches prints the DUMP level where it measures.
+     - fullscale at ff, 105 C, VDD 3.0 V, VDDL 1.08 V with wcs passives (the case of the review) read 25.509 uA with DUMP at 0.16 uV; dump_v and dump_max_v in every static bench.
+   * - 2.10
+     - Found in this step: with the fold-free latch, a DC sweep of the core still falls back to gmin stepping at most section flips and comes back with the dump flag set. Most of a flip's 520 Newton iterations go to the latch's 50 nA clamp nodes, and even 53 a flip over 255 flips is above 80 s a sample.
+     - serious
+     - No fix without several times the clamps' standing current. The benches walk the codes in time with a loose truncation tolerance, about 9 minutes a sample on the extracted array, outside CI (doc/notes, sim-dc-sweep-attempts and sim-walk-tolerance).
+     - inl and testmode rows in signoff/pending, with three recorded attempts; make linearity.
+   * - 2.11
+     - Found in this step: transients stop with 'timestep too small' at IREF once a time point fails, for example at the bias's reset logic 8 ns after the release in the walk on the extracted array, and at 13.2 us in the function bench without trtol=1.
+     - serious
+     - The function and power benches keep trtol=1; the walks hold the time step short through the release with PWL corners.
+     - Every transient row in CI; doc/notes, sim-walk-tolerance.
+   * - 2.12
+     - Found in this step: the drawn section lines carry 14 to 321 fF, 75 to 90% of it to the other lines, against an estimate of 15 to 29 fF, and VBP moves 1.5 to 1.9 mV on a full-scale step against 0.03 mV on the schematic.
+     - minor
+     - None needed for the rows: settling stays inside 500 ns on the extraction.
+     - settling and alternating rows on the extracted array; doc/array.md.

@@ -7,7 +7,7 @@ import pytest
 
 from brace.linearity import endpoint_fit, inl_max_lsb
 from brace.readings import read_wrdata
-from brace.settling import falling_edge, settling_time, step_settling, wrong_way_excursion
+from brace.settling import falling_edge, held_level, settling_time, step_settling, wrong_way_excursion
 from brace.testmode import rebuild_error_lsb, rebuild_inl, rebuild_levels
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -224,6 +224,52 @@ def test_excursion_refuses_bad_arguments(t0, t1, start, final, reason):
     time, signal = step_record(0.0, 1.0)
     with pytest.raises(ValueError, match=reason):
         wrong_way_excursion(time, signal, t0, t1, start, final)
+
+
+def test_held_level_adds_the_rest_of_an_exponential_tail():
+    time = np.linspace(0, 8e-6, 8001)
+    signal = 1.2 - 0.01 * np.exp(-time / 2e-6)
+    level, tail = held_level(time, signal, 7.99e-6, 1e-6, 1e-6)
+    assert level == pytest.approx(1.2, abs=1e-6)
+    assert tail == pytest.approx(0.01 * np.exp(-7.99 / 2), rel=1e-3)
+
+
+def test_held_level_takes_a_tail_just_under_the_longest_time_constant():
+    time = np.linspace(0, 4e-6, 4001)
+    signal = 0.01 * np.exp(-time / 9e-6)
+    level, _ = held_level(time, signal, 3.99e-6, 1e-6, 1e-9)
+    assert level == pytest.approx(0.0, abs=1e-6)
+
+
+def test_held_level_of_a_flat_hold_is_its_last_reading():
+    time = np.linspace(0, 4e-6, 401)
+    signal = 0.3 + 1e-9 * np.sin(time * 1e7)
+    level, tail = held_level(time, signal, 3.99e-6, 1e-6, 1e-6)
+    assert level == pytest.approx(0.3, abs=1e-8)
+    assert tail == 0.0
+
+
+@pytest.mark.parametrize("shape, reason", [
+    (lambda time: 0.01 * time / 1e-6, "not a settling tail"),
+    (lambda time: 0.01 * np.exp(time / 1e-6), "not a settling tail"),
+    (lambda time: 0.01 * np.exp(-time / 12e-6), "not a settling tail"),
+])
+def test_held_level_refuses_a_hold_that_has_not_settled(shape, reason):
+    time = np.linspace(0, 4e-6, 401)
+    with pytest.raises(ValueError, match=reason):
+        held_level(time, shape(time), 3.99e-6, 1e-6, 1e-6)
+
+
+@pytest.mark.parametrize("end, span, floor, reason", [
+    (4.5e-6, 1e-6, 1e-6, "not inside the record"),
+    (1.5e-6, 1e-6, 1e-6, "not inside the record"),
+    (3e-6, 0.0, 1e-6, "span is 0"),
+    (3e-6, 1e-6, 0.0, "floor is 0"),
+])
+def test_held_level_refuses_bad_arguments(end, span, floor, reason):
+    time = np.linspace(0, 4e-6, 401)
+    with pytest.raises(ValueError, match=reason):
+        held_level(time, np.zeros_like(time), end, span, floor)
 
 
 def test_clock_without_a_falling_edge_is_an_error():

@@ -232,3 +232,12 @@ C {lab_pin.sym} 3280 370 0 1 {name=l144 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3280 510 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3280 480 0 1 {name=l145 lab=NLN}
 C {lab_pin.sym} 3280 540 0 1 {name=l146 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 3500 0 0 0 {name=CGP model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 3500 -30 0 0 {name=l200 lab=VDD}
+C {lab_pin.sym} 3500 30 0 0 {name=l201 lab=GP}
+T {40 fF: while VDD ramps and the drivers are still below threshold,} 3590 -20 0 0 0.2 0.2 {}
+T {GP follows VDD and the output switch stays off (doc/notes, sequencing-gate-lag)} 3590 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 170 0 0 {name=CGN model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 3500 140 0 0 {name=l202 lab=GN}
+C {lab_pin.sym} 3500 200 0 0 {name=l203 lab=VSS}
+T {40 fF, as on GP, so that the two gates keep their skew and GN stays low while VDD ramps} 3590 160 0 0 0.2 0.2 {}

@@ -42,6 +42,8 @@ For example, when SEL goes high while CLK is low, A falls, D rises and GP drops 
 
 **DUMP.** DUMP high pulls GN down through M26 and cuts GN's pull-up at M27 (through DUMPD). DUMPN cuts GP's pull-down at M22 and pulls GP up through M24. None of this depends on A, so the dump holds whatever the shifter does. With VDD ramped to 3.3 V in 10 us, VDDL at 0 V and DUMP at VDD, a scratch run at typ held GP at 3.30 V and GN at 0.985 V. In that run brace_clock drew 14 uA from VDD: with VDDL at 0 V nothing drives CLKH, which settled at 1.5 V, so its first inverter conducts. Each latch added less than 0.1 uA.
 
+**Power-up.** While VDD ramps from 0, the drivers' PMOS pull-ups are below threshold until VDD passes about 0.6 V, so neither gate is driven. CGP, 40 fF of MIM from GP to VDD, makes GP follow VDD then, so the output switch stays off; CGN, 40 fF from GN to VSS, keeps the dump switch on and gives the two gates equal loads, so that their skew is kept. Without them VOUT reached 0.44 to 0.56 LSB during a 10 us VDD ramp (doc/notes, sequencing-gate-lag). They slow both gate edges, which lowers the glitch on IOUT and adds about 3 ns to the delay at slow_hot.
+
 **Local low levels.** The pull-downs of GP return to NLP and those of GN to NLN. Each node is held at VSWL + VSG by its own PMOS source follower (M29, M31, 8u/0.5u, gate on VSWL, bulk on its source in a well of its own), which takes the switch-gate charge straight to VSS. M30 and M32 (1u/4u on VBD) give each node 50 nA of standing current, so that its level is defined when no gate moves. The two nodes are kept apart because the charge of the gate that is falling would otherwise lift the gate that is already on (doc/notes, latch-fixes).
 
 GL equals VSWL + VSG of the clamp at 50 nA. The bias therefore has to set VSWL to about 1.0 V less the values below, which is about 0.5 V at typ.
@@ -78,6 +80,7 @@ All devices are sg13_hv_nmos or sg13_hv_pmos with junction areas for 0.34 um of 
 | M28 | 0.3 / 3 | weak GN pull-up |
 | M29, M31 | 8 / 0.5 | clamps of NLP and NLN |
 | M30, M32 | 1 / 4 | 50 nA into NLP and NLN |
+| CGP, CGN | cap_cmim 5.2 / 5.2, 40 fF | GP to VDD and GN to VSS, for the power-up |
 
 Estimated wiring: 10 fF on each of GP and GN for the route to the switch, and 2 fF on OPEN, A, B, D, E, NLP and NLN.
 

@@ -5,8 +5,10 @@
 
 .include ../spice/brace_core.spice
 
-* reference: it rises with VDD, as the chip's own reference would
-BIREF 0 IREF I = 1u*min(max(v(VDD)/{vdd}, 0), 1)
+* reference: it rises with VDD, as the chip's own reference would, and like the PMOS mirror that
+* feeds it, it fades as IREF comes within 0.1 V of VDD; an ideal source lifted IREF to VDD at slow
+* while VDD ramped through 0.77 V, and the step collapsed there ('timestep too small' at IREF)
+BIREF 0 IREF I = 1u*min(max(v(VDD)/{vdd}, 0), 1)*tanh(max(v(VDD) - v(IREF), 0)/0.1)
 RREF IREF 0 1G
 CREF IREF 0 2p
 

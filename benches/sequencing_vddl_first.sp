@@ -11,8 +11,9 @@ VCODE CODEON 0 PWL(0 0 {ramp + 50u} 0 {ramp + 50.1u} {vddl})
 
 * as in the other long transients, the default truncation tolerance stalls the step; and with the
 * trapezoidal rule the step collapsed as RST_N fell for the pulse ('timestep too small'), which Gear
-* integration runs through
-.option trtol=1 method=gear
+* integration runs through. With Gear the step still collapsed at IREF at fast and slow, as RST_N
+* fell or while VDD ramped, until the charge tolerance came down from 1e-14 to 1e-16 C.
+.option trtol=1 method=gear chgtol=1e-16
 
 .tran 10n {ramp + 70u} 0 200n
 

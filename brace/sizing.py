@@ -707,7 +707,7 @@ def unit_schematic(design):
     sheet.capacitor("CWX", -300, y + 120, "CS_DRAIN", "VDD", WIRE_INTERNAL_FF)
     sheet.text(-400, y + 180, "\n".join([
         "Local wiring in the tile, returned to VDD (the cell has no VSS pin).",
-        "The section line itself is loaded in brace_array.",
+        "The section line's capacitance comes from the drawn array's extraction.",
     ]))
     return sheet.render()
 
@@ -728,7 +728,7 @@ def switch_schematic(design):
         f"The narrowest width keeps the drains on IOUT small. With the gate at {SWITCH_LOW:.1f} V the switch",
         f"puts S at {hot.node_s:.2f} V at slow_hot, inside {low:.2f} to {high:.2f} V, "
         f"and saturates at VSD {hot.switch.vdsat:.3f} V.",
-        "Wiring of S and IOUT is loaded in brace_array and brace_core.",
+        "Wiring of S comes from the drawn array's extraction, and IOUT's is loaded in brace_core.",
     ]))
     return sheet.render()
 

@@ -309,7 +309,7 @@ T {drives the 19 latch DUMP inputs} 3930 400 0 0 0.2 0.2 {}
 C {hv_nmos.sym} 3840 580 0 0 {name=MO3N w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3860 550 0 1 {name=l211 lab=DUMP}
 C {lab_pin.sym} 3820 580 0 0 {name=l212 lab=KEEP}
-C {lab_pin.sym} 3860 610 0 1 {name=l213 lab=DTAIL}
+C {lab_pin.sym} 3860 610 0 1 {name=l213 lab=VSS}
 C {lab_pin.sym} 3860 580 0 1 {name=l214 lab=VSS}
 C {hv_nmos.sym} 4360 100 0 0 {name=MNC1 w=1u l=8u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4380 70 0 1 {name=l215 lab=VBP}
@@ -357,13 +357,6 @@ C {sg13g2_pr/cap_cmim.sym} 4360 1220 0 0 {name=CVP model=cap_cmim w=10u l=10u m=
 C {lab_pin.sym} 4360 1190 0 0 {name=l243 lab=VDD}
 C {lab_pin.sym} 4360 1250 0 0 {name=l244 lab=VP6}
 T {0.15 pF} 4450 1200 0 0 0.2 0.2 {}
-C {hv_nmos.sym} 4360 1380 0 0 {name=MO4N w=1u l=8u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4380 1350 0 1 {name=l245 lab=DTAIL}
-C {lab_pin.sym} 4340 1380 0 0 {name=l246 lab=IREF}
-C {lab_pin.sym} 4380 1410 0 1 {name=l247 lab=VSS}
-C {lab_pin.sym} 4380 1380 0 1 {name=l248 lab=VSS}
-T {DUMP falls on 1 uA, in about 0.3 us, so that the latches let GP go} 4450 1360 0 0 0.2 0.2 {}
-T {without a charge kick into IOUT at the reset release} 4450 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4900 100 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 4900 70 0 0 {name=l249 lab=DETB}
 C {lab_pin.sym} 4900 130 0 0 {name=l250 lab=VSS}
@@ -403,9 +396,6 @@ C {lab_pin.sym} 4900 2000 0 0 {name=l272 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 4900 2140 0 0 {name=CW18 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 4900 2110 0 0 {name=l273 lab=KEEP}
 C {lab_pin.sym} 4900 2170 0 0 {name=l274 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4900 2310 0 0 {name=CW19 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 4900 2280 0 0 {name=l275 lab=DTAIL}
-C {lab_pin.sym} 4900 2340 0 0 {name=l276 lab=VSS}
 T {wire estimates on the detector and flag nodes} 4990 80 0 0 0.2 0.2 {}
 C {iopin.sym} -100 -200 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -100 -170 0 0 {name=p1 lab=VDDL}

@@ -24,4 +24,4 @@ C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VDD}
 T {SWP and SWN: 0.3u / 0.6u for one unit; a section uses m = its unit count.
 The narrowest width keeps the drains on IOUT small. With the gate at 1.0 V the switch
 puts S at 2.06 V at slow_hot, inside 1.72 to 2.25 V, and saturates at VSD 0.259 V.
-Wiring of S and IOUT is loaded in brace_array and brace_core.} -400 80 0 0 0.25 0.25 {}
+Wiring of S comes from the drawn array's extraction, and IOUT's is loaded in brace_core.} -400 80 0 0 0.25 0.25 {}

@@ -38,4 +38,4 @@ C {sg13g2_pr/cap_cpara.sym} -300 160 0 0 {name=CWX model=cparasitic C=0.3f spice
 C {lab_pin.sym} -300 130 0 1 {name=l15 lab=CS_DRAIN}
 C {lab_pin.sym} -300 190 0 1 {name=l16 lab=VDD}
 T {Local wiring in the tile, returned to VDD (the cell has no VSS pin).
-The section line itself is loaded in brace_array.} -400 220 0 0 0.25 0.25 {}
+The section line's capacitance comes from the drawn array's extraction.} -400 220 0 0 0.25 0.25 {}

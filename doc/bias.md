@@ -47,7 +47,7 @@ DUMP forces every section to the dump. It is high while RST_N is low, and while 
 
 The VDDL sense is a weak hv NMOS (0.3 um by 10 um) with VDDL on its gate against 100 nA, so VDDL must reach about 0.8 V to read as present, and 100 nA more while it reads missing gives about 0.1 V of hysteresis. RST_N is shifted the same way. Both pull-ups hang on VBS, because latch edges kick VBD.
 
-DUMP's driver pulls down through MO4N, a 1u/8u copy (m=4) of the reference diode, so DUMP falls on about 1 uA, in about 0.3 us, when the reset is released. The latches then let GP go slowly, without a kick of charge into IOUT, which had taken VOUT to 0.58 LSB at the release in the power-sequencing run at typ (doc/notes, sequencing-gate-lag). The detector and flag nodes carry 2 fF each of estimated wiring.
+The detector and flag nodes carry 2 fF each of estimated wiring. A current-limited pull-down of DUMP, tried against a kick into IOUT at the release, was taken out again (doc/notes, sequencing-gate-lag).
 
 The flag is unchanged from the first circuit. A transient of brace_bias alone (IREF on, VDD ramped in 10 us and in 1 ms, VDDL present from the start or rising 2 us after VDD, RST_N pulsed low for 1 us, then VDDL dropped for 1 us, then RST_N pulsed again) gave the same DUMP levels at typ, slow, slow_hot, fast, ff_hot_low_wcs and sf_hot: set after power-up, cleared by the pulse, set by the loss of VDDL and cleared by the second pulse. The first circuit's bias, run the same way with VDDL present from the start, gave the same levels.
 

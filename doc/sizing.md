@@ -10,7 +10,7 @@ The sizes are written by `python3 -m brace.sizing`, which reads the kit data in 
 | CAS | MCAS | 3 | 2 | lowest saturation voltage at slow_hot, within 10 mV, for the least area |
 | SWP, SWN | MSWP, MSWN, per unit | 0.3 | 0.6 | narrowest width, with L placing S nearest the middle of its window |
 
-Every device has as, ad, ps and pd. End diffusions are 0.34 um long, and the diffusion shared by the two source segments is 0.38 um, half to each side. The unit carries 0.5 fF of local wiring on D and 0.3 fF on the CS-CAS node, both returned to VDD because the cell has no VSS pin. The section line is loaded in brace_array and the IOUT wiring in brace_core, so brace_switch has no wire load of its own.
+Every device has as, ad, ps and pd. End diffusions are 0.34 um long, and the diffusion shared by the two source segments is 0.38 um, half to each side. The unit carries 0.5 fF of local wiring on D and 0.3 fF on the CS-CAS node, both returned to VDD because the cell has no VSS pin. The section lines are wired in the drawn array, whose extraction carries their capacitance, and the IOUT wiring is loaded in brace_core, so brace_switch has no wire load of its own.
 
 ## Matching
 

@@ -140,8 +140,8 @@ After the first circuit, the plan was changed for a latch with no loop while tra
    * - 2.8
      - Power sequencing ran at typ only, with a 10 us ramp, and reached 0.451 LSB.
      - serious
-     - See doc/runs.md, Power sequencing.
-     - make sequencing at every corner with ramps of 10 us and 1 ms, VDD last with CLK stopped high, and four mismatch samples.
+     - Run at every corner, the output during a 10 us VDD ramp reached 0.44 to 0.56 LSB and the release kick 0.58 to 0.81 LSB, because the switch gates lagged VDD while the drivers were below threshold. Every latch now has 40 fF from GP to VDD and from GN to VSS (doc/notes, sequencing-gate-lag).
+     - make sequencing at every corner with ramps of 10 us and 1 ms, VDD last with CLK stopped high, and four mismatch samples (doc/runs.md, Power sequencing).
    * - 2.9
      - A DC sweep through the reset release can restart and leave the bistable dump flag set.
      - serious
@@ -162,3 +162,13 @@ After the first circuit, the plan was changed for a latch with no loop while tra
      - minor
      - None needed for the rows: settling stays inside 500 ns on the extraction.
      - settling and alternating rows on the extracted array; doc/array.md.
+   * - 2.13
+     - Found in this step: the settling and alternating benches still took their final values from a DC sweep through the reset release, which at slow_hot restarted and set the dump flag, so the CI run failed the settling row.
+     - serious
+     - Both benches read each settled level at the end of a hold in their own transient, with the rest of its decaying tail added (row 12, doc/notes, sim-settling-release).
+     - settling and alternating rows in CI; the crossed settling runs (doc/runs.md).
+   * - 2.14
+     - Found in this step: a junction gmin of 1e-11, set to get transients through the bias's reset logic, sent the operating point at sf_hot to source stepping, from which the bias lines drifted for microseconds and the crossed settling run read 2.3 us; a 1 uA limit on the DUMP pull-down, from IREF, left full scale drifting and stalled transients at IREF.
+     - serious
+     - Both taken out: the default gmin stands, and DUMP falls through its switch alone; the sequencing decks set a charge tolerance of 1e-16 in place of the gmin.
+     - fullscale (iout_drift_ua printed) and settling rows; the crossed and sequencing runs (doc/runs.md).

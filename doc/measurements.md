@@ -9,6 +9,7 @@ The benches' post scripts, the tests and the datasheet take INL, settling time a
 | `brace.settling.falling_edge(time, clock, after=None)` | time of the first falling 50% crossing at or after `after` |
 | `brace.settling.settling_time(time, signal, t0, final, half_band)` | seconds from t0 to the last entry into final +/- half_band |
 | `brace.settling.step_settling(time, signal, clock, final, half_band, after=None)` | the two above in one call |
+| `brace.settling.held_level(time, signal, end, span, floor, longest=10e-6)` | settled level of a held code: its reading at `end`, plus the rest of a decaying tail from the readings `span` and 2 `span` earlier; an error where the hold is not settling |
 | `brace.settling.wrong_way_excursion(time, signal, t0, t1, start, final)` | largest move beyond the start level against the step's direction, from t0 to t1 |
 | `brace.testmode.rebuild_levels(readings)` | the 256 levels rebuilt from the 20 readings |
 | `brace.testmode.rebuild_inl(readings)` | `Linearity` of the rebuilt levels |
@@ -21,7 +22,7 @@ The levels are the output at codes 0 to 255, in volts or amperes, and must rise 
 
 ## Settling
 
-The bench finds t0 as the 50% point of the CLK falling edge that launches the step. 50% is halfway between the lowest and highest clock samples in the record. The final value must come from a DC operating point with the same SEL, not from the end of the transient, so a slow tail cannot hide inside its own target. The settling time is measured to the last entry into the band, with the crossing interpolated between samples. A record that ends outside the band raises an error instead of giving a long time. For the full-scale step of the settling row the half band is 0.5 LSB. An output that never leaves the band after t0 gives 0.
+The bench finds t0 as the 50% point of the CLK falling edge that launches the step. 50% is halfway between the lowest and highest clock samples in the record. The final value comes from a hold of the same code for several settling times after the step, read at the end of the hold with the rest of its tail added (held_level), not from the end of the step's own window, so a slow tail cannot hide inside its own target. held_level takes the last reading alone when it moved less than `floor` over the last `span`; otherwise the last two moves must shrink by a ratio r with a time constant -span / ln(r) under `longest`, and it adds move * r / (1 - r). A hold that still moves in any other way raises an error. The settling time is measured to the last entry into the band, with the crossing interpolated between samples. A record that ends outside the band raises an error instead of giving a long time. For the full-scale step of the settling row the half band is 0.5 LSB. An output that never leaves the band after t0 gives 0.
 
 The glitch of a step is how far the output first goes the wrong way, beyond the level that it starts from. A step from 0 to full scale that dips 18 mV below zero gives 0.018 V, and one from full scale to 0 that first rises above full scale gives that rise. A step from a level to the same level has no direction and is refused.
 

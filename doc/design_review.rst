@@ -115,7 +115,7 @@ After the first circuit, the plan was changed for a latch with no loop while tra
    * - 2.3
      - At slow_hot the 255 to 0 step first rises 16 LSB above full scale for about 10 ns, and the 0 to 255 step dips below zero.
      - minor
-     - The swing of the turning-off switch gate couples through the output switches' gate-drain overlap into IOUT (doc/notes, settling-glitch). No fix went in: one that cancels the charge costs IOUT capacitance and so settling margin.
+     - The swing of the turning-off switch gate couples through the output switches' gate-drain overlap into IOUT (doc/notes, settling-glitch). No fix went in for it: one that cancels the charge costs IOUT capacitance and so settling margin. The latch's power-up capacitors (row 2.8) slow the gate edges, and the glitch fell to 3.2 to 6.6 LSB.
      - The settling bench prints glitch_rise_lsb and glitch_fall_lsb at every corner, with no limit.
    * - 2.4
      - A swap of two units between sections keeps the netlist and escapes LVS and the inl row.
@@ -155,7 +155,7 @@ After the first circuit, the plan was changed for a latch with no loop while tra
    * - 2.11
      - Found in this step: transients stop with 'timestep too small' at IREF once a time point fails, for example at the bias's reset logic 8 ns after the release in the walk on the extracted array, and at 13.2 us in the function bench without trtol=1.
      - serious
-     - The function and power benches keep trtol=1; the walks hold the time step short through the release with PWL corners.
+     - The function and power benches keep trtol=1; the walks, and the function bench since its run at slow stopped 87 ns after the release in CI, hold the time step short through the release with PWL corners every 2 ns.
      - Every transient row in CI; doc/notes, sim-walk-tolerance.
    * - 2.12
      - Found in this step: the drawn section lines carry 14 to 321 fF, 75 to 90% of it to the other lines, against an estimate of 15 to 29 fF, and VBP moves 1.5 to 1.9 mV on a full-scale step against 0.03 mV on the schematic.

@@ -35,26 +35,27 @@ In test mode CODE[4:0] = 0 turns every source off, 1 to 15 turn on U1 to U15 alo
 
 ## Results
 
-Figures from the schematic netlists (no layout is drawn yet, and the model is not written), each from one `signoff sim` run of 2026-12-20 on the netlists that `make views` builds from this tree; doc/runs.md and doc/cpu.md give the commands and their CPU time. CI's `signoff run signoff/brace.toml` makes the same runs for every row that has a bench in it. Rows marked pending stand in signoff/pending with their reason.
+Figures from the whole run of .ci/run on a clean clone of tree cddf0e1 (2026-12-20, `signoff run signoff/brace.toml`); the run on the tree before it, e3ee660, gave the same figures for every row but function, which stopped at slow there (doc/cpu.md). Every deck that includes brace_core simulates the unit array from the C-only extraction of its drawn layout (doc/array.md); the other blocks are schematic netlists. The model is not written. doc/cpu.md gives each run's time, and doc/runs.md the runs outside CI. Rows marked pending stand in signoff/pending with their reason.
 
-| Row | Limit | Typical | Worst over the corners run | From | Run | Status |
-|---|---|---|---|---|---|---|
-| function_typ | at most 0.5 LSB, typ | 0.0014 LSB | | schematic, logic on kit cells | `signoff sim signoff/brace.toml function --corner typ` | met |
-| function | at most 0.5 LSB, every corner | 0.0014 LSB | 0.0031 LSB at slow | schematic, logic on kit cells | the same at each corner | met |
-| inl | at most 1.0 LSB, 20 samples at four corners, array extracted | 0.00111 LSB (DNL 0.00152 LSB), no mismatch | not run | schematic | `signoff sim runs/brace-long.toml inl --corner typ --samples 0` | pending |
-| inl_stretch | at most 0.5 LSB (stretch) | as inl | not run | schematic, no mismatch | as inl | stretch, gates nothing |
-| fullscale | 24.735 to 26.265 uA | 25.948 uA | 26.146 uA at fast | schematic | `signoff sim signoff/brace.toml fullscale` | met |
-| compliance | at most 0.25 LSB, slow | | 4.71e-5 LSB at slow | schematic | `signoff sim signoff/brace.toml compliance --corner slow` | met |
-| settling | at most 500 ns, array extracted | 351.15 ns | 430.47 ns at slow_hot | schematic | `signoff sim signoff/brace.toml settling` | met on the schematic |
-| power | at most 220 uW, typ | 117.03 uW (VDD 34.75 uA, VDDL 1.96 uA) | | schematic, logic on kit cells | `signoff sim signoff/brace.toml power --corner typ` | met |
-| testmode | at most 0.3 LSB, 20 samples at typ | 0.01653 LSB, no mismatch | | schematic | `signoff sim runs/brace-long.toml testmode --corner typ --samples 0` | pending |
-| model | at most 0.25 LSB, typ and slow | | | model not written | | pending |
-| logic_bench | 0 failures | | | bench not written | | pending |
-| logic_reset | 0 unknown outputs | | | test not written | | pending |
-| flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 ns | | | flow not run | | pending |
-| latch_delay (project row) | at most 20 ns, VDD 3.0 and 3.6 V with VDDL 1.08 and 1.32 V | 5.86 ns | 8.38 ns at slow_hot | schematic | `signoff sim signoff/brace.toml latch` | met |
+| Row | Limit | Typical | Worst over the corners run | From | Status |
+|---|---|---|---|---|---|
+| function_typ | at most 0.5 LSB, typ | 0.0622 LSB | | logic on kit cells, array extracted | met |
+| function | at most 0.5 LSB, every corner | 0.0622 LSB | 0.0759 LSB at slow_hot (0.0593 at slow, 0.0509 at fast) | logic on kit cells, array extracted | met |
+| inl | at most 1.0 LSB, 20 samples at four corners, array extracted | INL_TYP | INL_WORST | array extracted | pending |
+| inl_stretch | at most 0.5 LSB (stretch) | as inl | as inl | as inl | stretch, gates nothing |
+| fullscale | 24.735 to 26.265 uA | 25.507 uA | 25.498 uA at slow, 25.513 uA at fast: at least 0.75 uA (2.9%) from each limit | array extracted | met |
+| compliance | at most 0.25 LSB, slow | | 0.0725 LSB at slow | array extracted | met |
+| settling | at most 500 ns, array extracted | 349.5 ns | 429.1 ns at slow_hot | array extracted | met |
+| power | at most 220 uW, typ | 125.36 uW | | logic on kit cells, array extracted | met |
+| testmode | at most 0.3 LSB, 20 samples at typ | TESTMODE_TYP | | array extracted | pending |
+| model | at most 0.25 LSB, typ and slow | | | model not written | pending |
+| logic_bench | 0 failures | | | bench not written | pending |
+| logic_reset | 0 unknown outputs | | | test not written | pending |
+| flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 ns | | | flow not run | pending |
+| latch_delay (project row) | at most 20 ns, VDD 3.0 and 3.6 V with VDDL 1.08 and 1.32 V | 6.17 to 8.23 ns | 12.25 ns at slow_hot, VDD 3.0 V, VDDL 1.08 V | schematic | met |
+| alternating_settle (project row) | at most 500 ns, code alternating 0 and 255 at 2 MS/s, slow_hot | | 429.1 ns at slow_hot | array extracted | met |
 
-The settling bench also prints the largest VBP and VSWL excursions over its two full-scale steps: 0.020 to 0.028 mV and 58.3 to 75.4 mV over the four corners. The power-sequencing runs (`make sequencing`, doc/runs.md) kept VOUT under 0.452 LSB before the first code at typ.
+The settling bench also prints each step's glitch against its direction (3.2 to 6.6 LSB over the four corners), the largest VBP and VSWL excursions (1.5 to 2.2 mV and 58.7 to 73.5 mV) and IOUT's Cpar (105.6 to 123.2 fF). The power-sequencing runs kept VOUT under SEQ_WORST before the first code (doc/runs.md).
 
 ## Building and checking
 

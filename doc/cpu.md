@@ -1,28 +1,39 @@
 # CPU time
 
-Each bench's CPU time for one run at typical, on the schematic netlists, as the user time of `signoff sim CONFIG BENCH --corner typ` on one core of this machine (2026-12-20; ngspice 45 with KLU, one thread a run). The function runs at slow, slow_hot and fast took 0.92 to 1.05 times as long as the one at typ; the other benches were not timed corner by corner.
+## The runs in CI
 
-| Bench | Circuit | Analysis | Runs in CI | CPU, one run at typ |
+Each run's time inside one whole run of .ci/run on a clean clone (2026-12-20, tree e3ee660, 8 cores, empty HOME), from the run folder's first and last file. Every ngspice run has one thread and one core while no more than eight run at once, which held for all but the first minutes, so these times are close to each run's CPU time. The netlists are the schematic ones, with the unit array from its C-only extraction in every deck that includes brace_core.
+
+| Bench | Circuit | Analysis | Runs in CI | Time a run |
 |---|---|---|---|---|
-| function | brace_top with the logic on kit cells | 22 us transient | 4 (one a corner) | 33.4 min |
-| power | brace_top with the logic on kit cells | 14 us transient, code alternating 0 and 255 | 1 | 17.5 min |
-| settling | brace_core and brace_load, kit buffers | DC prep of 201 points and a 4 us transient | 4 | 213 s |
-| latch | brace_clock, 19 latches and a 16-unit switch pair | 900 ns transient | 16 (4 supply pairs a corner) | 142 s (9.5 min for the 4 supply pairs) |
-| fullscale | brace_core | DC sweep of 21 points | 4 | 40 s |
-| compliance | brace_core | DC sweep of 141 points | 1 (slow) | 46 s |
-| inl | brace_core and brace_load | 103 us transient, 256 codes | 0 (runs/brace-long.toml) | 40.1 min |
-| testmode | brace_core and brace_load | 112 us transient, 276 states | 0 (runs/brace-long.toml) | 43.2 min |
-| sequencing_vdd_first | brace_core and brace_load | 120 us transient | 0 (make sequencing) | 164 s |
-| sequencing_vddl_first | brace_core and brace_load | 80 us transient | 0 (make sequencing) | 80 s |
+| function | brace_top with the logic on kit cells | 22 us transient | 4 (one a corner) | 27.7 to 30.1 min (the slow run stopped at 0.39 us in that CI run; see below) |
+| power | brace_top with the logic on kit cells | 14 us transient, code alternating 0 and 255 | 1 (typ) | 18.7 min |
+| settling | brace_core and brace_load, kit buffers | 8 us transient: two steps, each held 3 us | 4 | 4.6 to 5.2 min |
+| alternating | brace_core and brace_load, kit buffers | 9 us transient: four periods at 2 MS/s and two 2 us holds | 1 (slow_hot) | 8.2 min |
+| latch | brace_clock, 19 latches and a 16-unit switch pair | 900 ns transient | 16 (4 supply pairs a corner) | 1.7 to 2.1 min |
+| fullscale | brace_core | transient: operating point in reset, release, 2.5 us | 4 | 0.4 to 0.6 min |
+| compliance | brace_core | transient: release and an output ramp up and down | 1 (slow) | 0.9 min |
+
+The spec check took 1,810 s of that run, and the whole .ci/run 32.7 minutes of wall time (32 m 43 s), against the plan's 30 and the issue's 45 minutes. The four function runs, each on its own core, set the wall time; everything else adds up to about 100 core-minutes and fits beside them on the other four cores. The array's own sign-off (DRC, LVS, extraction, its rows and its fault) took under a minute, and the planted bias fault 50 s.
+
+In that run the function bench stopped at slow with 'timestep too small' at IREF, 87 ns after the reset release, so its row could not be judged and CI failed. The bench now keeps the time step short for 200 ns after the release (doc/design_review.rst, row 2.11), and in the whole CI run on that tree (cddf0e1, 2026-12-20) all four function runs ended, with the same figures as before for every other row. That run shared the machine with the runs of doc/runs.md, so its times are not the ones above.
+
+### Against the plan's budgets
+
+- No single run over 25 minutes: missed by the function runs, 27.7 to 30.1 minutes. The first circuit's function run took 33.4 minutes; the fold-free latch took it to 25.2 minutes of CPU at typ in a run on an idle machine, and the latch's power-up capacitors (doc/notes, sequencing-gate-lag) and the extracted array put it back over. The item stands in signoff/pending.
+- Whole CI under 45 minutes: met, 32.7 minutes; the aim of 30 minutes is not met.
 
 ## One INL sample
 
-The plan asks for one INL sample in 60 s or less on one core, as one .dc sweep of a decoded code source with CLK low. With the first-cut latch that is out of reach. The latch's transparent path is regenerative: the data latch is a cross-coupled pair written through ratioed pull-downs, and the switch driver is an interlocked NOR latch. So the DC transfer from a section bit to the switch gates folds, and at every section flip Newton must jump from the branch that ends at the fold to the other one. Points where no section moves cost 1.5 Newton iterations of the whole core, but each flip cost about 1,500 (about 50 s), and the 256 codes in counting order flip a section 491 times; even in an order that flips one section a step it is 255 flips, over 3 hours (doc/notes, sim-dc-latch-folds).
+The plan asks for one INL sample in 60 s or less on one core, as one .dc sweep of a decoded code source with CLK low, 80 s at most. That is out of reach after three recorded attempts (doc/notes, sim-dc-sweep-attempts, and doc/design_review.rst, row 2.10): even with the fold-free latch, a DC sweep of the core falls back to gmin stepping at most section flips, most of the 520 Newton iterations a flip go to the latch's 50 nA clamp nodes, and the restarts come back with the dump flag set.
 
-The inl and testmode benches therefore walk the codes in time: the decoder ramps the section bits to the next code over 1 ns, and the output is read 399 ns later, after eight time constants of the load (2 us for the all-off test state, which follows full scale: doc/notes, sim-testmode-walk). A 24-code trial took 285 s, about 11.5 s a code, and the whole walk of 256 codes took 40.1 min, 9.4 s a code. That puts the rows' 80 inl runs (20 samples at four corners) and 20 testmode runs far outside CI, so both benches are in runs/brace-long.toml and their rows stand in signoff/pending. The fix at the cause is a latch with no regenerative loop while CLK is low, which keeps its memory only while CLK is high; with it, the planned .dc sweep would cost about 1.5 Newton iterations of the core a code if a flip cost no more than any other point, an estimate that no run has checked yet.
+The inl and testmode benches therefore walk the codes in time: the decoder ramps the section bits to the next code over 1 ns, and the output is read just before the next move, with a loose truncation tolerance because only the settled levels count (doc/notes, sim-walk-tolerance). One walk of the 256 codes on the extracted array takes about 9.4 minutes of CPU at typ, so the rows' 80 inl runs and 20 testmode runs (about 16 core-hours) stay outside CI, in runs/brace-long.toml, and both rows stand in signoff/pending. The runs that were made are in doc/runs.md.
 
-## The whole CI
+## Runs outside CI
 
-The runs above add up to about 215 core-minutes a CI run: the four function runs about 134 (30.9 to 35.1 min each), the latch row's 16 runs about 38, power 17.5, the four settling runs about 14, fullscale and compliance about 4, and the build and tests about 1. On 8 cores the function runs, each on one core, set the wall time.
-
-The first whole run of .ci/run on a clean clone of this tree (2026-12-20, 8 cores, empty HOME) took 30.8 minutes of wall time, 1,822 s of it in the spec check, and ended SIGNOFF OPEN, just over the plan's 30 minutes.
+| Run | Circuit | Time a run |
+|---|---|---|
+| inl (make linearity) | brace_core and brace_load, extracted array | about 9.4 min at typ |
+| testmode (make linearity) | brace_core and brace_load, extracted array | about 10 min at typ |
+| sequencing_vdd_first, sequencing_vddl_first (make sequencing) | brace_core and brace_load | see doc/runs.md |
+| alternating_long (make alternating-long) | brace_core and brace_load, extracted array | see doc/runs.md |

@@ -97,7 +97,7 @@ From a scratch transient of one latch at typ (VDD 3.3 V, VDDL 1.2 V) with a 16-u
 
 The 0.10 uA is the two clamp currents. A section that is off while CLK is low adds the 200 nA of M6, which flows from VDD through B, M3 and M4 into the SEL driver. The rest at 1 MS/s is switching: the gate charge, and M5 fighting M1 until B has risen. All 19 latches toggling every cycle would take about 24 uW. A similar scratch run of the first cut gave 1.37 uW a latch.
 
-The power row on brace_top (`signoff sim signoff/brace.toml power --corner typ`, code alternating 0 and 255 at 1 MS/s, 2026-12-20) read 120.05 uW, with VDD 35.70 uA and VDDL 1.87 uA, against 117.03 uW for the first cut and a limit of 220 uW. That run took the other blocks as they stood in the working tree that day, brace_bias included, and 15.5 min of CPU.
+The power row on brace_top (code alternating 0 and 255 at 1 MS/s) read 125.36 uW in the CI run of 2026-12-20 (tree e3ee660), against 120.05 uW before CGP and CGN, 117.03 uW for the first cut and a limit of 220 uW. Each of the 19 latches now swings 40 fF more on each gate, about 0.3 uW a latch with the code alternating at 1 MS/s.
 
 ## What the neighbours see
 
@@ -111,16 +111,16 @@ The power row on brace_top (`signoff sim signoff/brace.toml power --corner typ`,
 
 ## Results
 
-Delay from the 50% point of CLK falling, or of SEL while CLK is low, to GP crossing GN, the worst of the four edges in the testbench, through brace_clock with all 19 latches on OPEN. From `signoff sim signoff/brace.toml latch --corner typ,slow,slow_hot,fast -j 2` on the schematic netlists, 2026-12-20:
+Delay from the 50% point of CLK falling, or of SEL while CLK is low, to GP crossing GN, the worst of the four edges in the testbench, through brace_clock with all 19 latches on OPEN. From the whole CI run of 2026-12-20 (`signoff run signoff/brace.toml`, tree e3ee660, schematic netlists), with CGP and CGN:
 
 | Corner | VDD 3.0, VDDL 1.08 | VDD 3.0, VDDL 1.32 | VDD 3.6, VDDL 1.08 | VDD 3.6, VDDL 1.32 |
 |---|---|---|---|---|
-| typ | 6.47 ns | 5.70 ns | 5.76 ns | 4.89 ns |
-| slow | 6.29 ns | 5.21 ns | 5.71 ns | 4.49 ns |
-| slow_hot | 9.41 ns | 8.16 ns | 8.39 ns | 6.97 ns |
-| fast | 4.46 ns | 4.02 ns | 3.99 ns | 3.48 ns |
+| typ | 8.23 ns | 7.47 ns | 7.05 ns | 6.17 ns |
+| slow | 8.16 ns | 7.08 ns | 6.94 ns | 5.72 ns |
+| slow_hot | 12.25 ns | 11.00 ns | 10.44 ns | 9.02 ns |
+| fast | 5.55 ns | 5.10 ns | 4.80 ns | 4.29 ns |
 
-The limit is 20 ns. both_off_ns was zero and dump_margin_v 1.86 V or more in every run. The 16 runs took 25.9 min of CPU (97 s each).
+The limit is 20 ns. Before CGP and CGN the worst was 9.41 ns at slow_hot. both_off_ns was zero in every run of `signoff sim signoff/brace.toml latch --corner slow_hot` with both capacitors (2026-12-20); with CGP alone it read 3.56 ns, which is why CGN is there. Each run took 1.7 to 2.1 min in CI.
 
 The crossed corners of runs/brace-crossed.toml, from `signoff sim runs/brace-crossed.toml latch --corner ss_cold_high,sf_cold,fs_cold,ff_hot_low_wcs -j 2` and the same with `--corner sf_hot,fs_hot,ss_hot_bcs,ff_cold_wcs`, 2026-12-20. The row's supply pairs replace each corner's own VDD and VDDL, so ss_cold_high repeats slow.
 
@@ -137,7 +137,7 @@ The crossed corners of runs/brace-crossed.toml, from `signoff sim runs/brace-cro
 
 both_off_ns was zero in all 32 runs, and the largest delay 8.96 ns at ss_hot_bcs.
 
-In the whole core, the settling row (`signoff sim signoff/brace.toml settling --corner typ,slow_hot -j 2`, 2026-12-20, with the working tree's other blocks) gave 350.46 ns at typ and 429.41 ns at slow_hot, against 351.15 and 430.47 ns with the first cut, and VSWL moved by at most 60.8 and 54.2 mV.
+In the whole core, the settling row of the same CI run gave 349.5 ns at typ and 429.1 ns at slow_hot with CGP and CGN, against 351.15 and 430.47 ns with the first cut, and VSWL moved by at most 65.7 and 58.7 mV.
 
 ## DC sweep
 

@@ -71,7 +71,7 @@ The plan was reviewed before design by working concrete failing cases through it
      - The settling bench took its final value from the waveform at 1 us, while VBP was still settling, and could pass a step that missed 0.5 LSB.
      - serious
      - Each code is held 3 us after its step, and its final value is the hold's last reading plus the rest of its decaying tail, from readings one and two clock periods earlier; a hold that is not settling that way is an error. The bench times the last entry into the band around that value. (A DC solution gave the final value at first; it could restart and set the dump flag, row 2.9.)
-     - settling bench (settling_post.py and brace.settling), met at every corner on the schematic (430.47 ns worst, at slow_hot).
+     - settling bench (settling_post.py and brace.settling), met at every corner with the array extracted (429.09 ns worst, at slow_hot, CI of 2026-12-20) and at the eight crossed corners (426.0 ns worst).
    * - 13
      - The detector's pull-ups shared VBD with the latches' standing-current devices, so latch edges could lift the sense nodes and set the dump flag.
      - serious
@@ -111,7 +111,7 @@ After the first circuit, the plan was changed for a latch with no loop while tra
      - Full scale 1.8% high at typ and 0.47% under the upper limit at fast.
      - serious
      - The cause was the reference mirror: MN1's drain sat on VBP, 1 to 1.7 V above MN0's, and the 1u/8u NMOS gains 1.2 to 1.5% a volt. MN1 and MN2 are cascoded from a line at the mirror's own current density (doc/bias.md).
-     - fullscale row at every corner; 25.501 to 25.516 uA at the four locked and eight crossed corners on the schematic array (doc/runs.md).
+     - fullscale row at every corner: 25.498 to 25.513 uA at the four locked corners in CI and 25.501 to 25.513 uA at the eight crossed corners, array extracted (doc/runs.md), at least 0.75 uA from each limit.
    * - 2.3
      - At slow_hot the 255 to 0 step first rises 16 LSB above full scale for about 10 ns, and the 0 to 255 step dips below zero.
      - minor
@@ -141,7 +141,7 @@ After the first circuit, the plan was changed for a latch with no loop while tra
      - Power sequencing ran at typ only, with a 10 us ramp, and reached 0.451 LSB.
      - serious
      - Run at every corner, the output during a 10 us VDD ramp reached 0.44 to 0.56 LSB and the release kick 0.58 to 0.81 LSB, because the switch gates lagged VDD while the drivers were below threshold. Every latch now has 40 fF from GP to VDD and from GN to VSS (doc/notes, sequencing-gate-lag).
-     - make sequencing at every corner with ramps of 10 us and 1 ms, VDD last with CLK stopped high, and four mismatch samples (doc/runs.md, Power sequencing).
+     - make sequencing at every corner with ramps of 10 us and 1 ms, VDD last with CLK stopped high, and four mismatch samples: every run under 0.5 LSB, the largest 0.323 LSB at fast (doc/runs.md, Power sequencing).
    * - 2.9
      - A DC sweep through the reset release can restart and leave the bistable dump flag set.
      - serious

@@ -41,13 +41,13 @@ Figures from the whole run of .ci/run on a clean clone of tree cddf0e1 (2026-12-
 |---|---|---|---|---|---|
 | function_typ | at most 0.5 LSB, typ | 0.0622 LSB | | logic on kit cells, array extracted | met |
 | function | at most 0.5 LSB, every corner | 0.0622 LSB | 0.0759 LSB at slow_hot (0.0593 at slow, 0.0509 at fast) | logic on kit cells, array extracted | met |
-| inl | at most 1.0 LSB, 20 samples at four corners, array extracted | INL_TYP | INL_WORST | array extracted | pending |
+| inl | at most 1.0 LSB, 20 samples at four corners, array extracted | not walked at typ in this step | 0.154 LSB in four walks with mismatch at fast (0.075, 0.126, 0.154 and 0.116 LSB for samples 1 to 4); 0.011 to 0.033 LSB without mismatch at seven crossed corners | array extracted | pending |
 | inl_stretch | at most 0.5 LSB (stretch) | as inl | as inl | as inl | stretch, gates nothing |
 | fullscale | 24.735 to 26.265 uA | 25.507 uA | 25.498 uA at slow, 25.513 uA at fast: at least 0.75 uA (2.9%) from each limit | array extracted | met |
 | compliance | at most 0.25 LSB, slow | | 0.0725 LSB at slow | array extracted | met |
 | settling | at most 500 ns, array extracted | 349.5 ns | 429.1 ns at slow_hot | array extracted | met |
 | power | at most 220 uW, typ | 125.36 uW | | logic on kit cells, array extracted | met |
-| testmode | at most 0.3 LSB, 20 samples at typ | TESTMODE_TYP | | array extracted | pending |
+| testmode | at most 0.3 LSB, 20 samples at typ | not walked in this step (0.01653 LSB without mismatch for the first circuit, schematic array) | | array extracted | pending |
 | model | at most 0.25 LSB, typ and slow | | | model not written | pending |
 | logic_bench | 0 failures | | | bench not written | pending |
 | logic_reset | 0 unknown outputs | | | test not written | pending |
@@ -55,7 +55,7 @@ Figures from the whole run of .ci/run on a clean clone of tree cddf0e1 (2026-12-
 | latch_delay (project row) | at most 20 ns, VDD 3.0 and 3.6 V with VDDL 1.08 and 1.32 V | 6.17 to 8.23 ns | 12.25 ns at slow_hot, VDD 3.0 V, VDDL 1.08 V | schematic | met |
 | alternating_settle (project row) | at most 500 ns, code alternating 0 and 255 at 2 MS/s, slow_hot | | 429.1 ns at slow_hot | array extracted | met |
 
-The settling bench also prints each step's glitch against its direction (3.2 to 6.6 LSB over the four corners), the largest VBP and VSWL excursions (1.5 to 2.2 mV and 58.7 to 73.5 mV) and IOUT's Cpar (105.6 to 123.2 fF). The power-sequencing runs kept VOUT under SEQ_WORST before the first code (doc/runs.md).
+The settling bench also prints each step's glitch against its direction (3.2 to 6.6 LSB over the four corners), the largest VBP and VSWL excursions (1.5 to 2.2 mV and 58.7 to 73.5 mV) and IOUT's Cpar (105.6 to 123.2 fF). The power-sequencing runs kept VOUT at or under 0.323 LSB before the first code at every corner, with VDD ramps of 10 us and 1 ms and with CLK stopped high (doc/runs.md).
 
 ## Building and checking
 

@@ -33,7 +33,7 @@ The inl and testmode benches therefore walk the codes in time: the decoder ramps
 
 | Run | Circuit | Time a run |
 |---|---|---|
-| inl (make linearity) | brace_core and brace_load, extracted array | about 9.4 min at typ |
-| testmode (make linearity) | brace_core and brace_load, extracted array | about 10 min at typ |
+| inl (make linearity) | brace_core and brace_load, extracted array | about 9.4 min of CPU at typ on an idle machine |
+| testmode (make linearity) | brace_core and brace_load, extracted array | not run in this step |
 | sequencing_vdd_first, sequencing_vddl_first (make sequencing) | brace_core and brace_load | see doc/runs.md |
 | alternating_long (make alternating-long) | brace_core and brace_load, extracted array | see doc/runs.md |

@@ -122,20 +122,20 @@ Delay from the 50% point of CLK falling, or of SEL while CLK is low, to GP cross
 
 The limit is 20 ns. Before CGP and CGN the worst was 9.41 ns at slow_hot. both_off_ns was zero in every run of `signoff sim signoff/brace.toml latch --corner slow_hot` with both capacitors (2026-12-20); with CGP alone it read 3.56 ns, which is why CGN is there. Each run took 1.7 to 2.1 min in CI.
 
-The crossed corners of runs/brace-crossed.toml, from `signoff sim runs/brace-crossed.toml latch --corner ss_cold_high,sf_cold,fs_cold,ff_hot_low_wcs -j 2` and the same with `--corner sf_hot,fs_hot,ss_hot_bcs,ff_cold_wcs`, 2026-12-20. The row's supply pairs replace each corner's own VDD and VDDL, so ss_cold_high repeats slow.
+The crossed corners of runs/brace-crossed.toml, from `signoff sim runs/brace-crossed.toml fullscale latch settling inl --corner sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_high,ss_hot_bcs,ff_hot_low_wcs,ff_cold_wcs --samples 0 -j 3` (2026-12-20, tree cddf0e1, with CGP and CGN). The row's supply pairs replace each corner's own VDD and VDDL, so ss_cold_high repeats slow.
 
 | Corner | VDD 3.0, VDDL 1.08 | VDD 3.0, VDDL 1.32 | VDD 3.6, VDDL 1.08 | VDD 3.6, VDDL 1.32 |
 |---|---|---|---|---|
-| sf_cold (sf, -40 C) | 5.38 ns | 4.54 ns | 4.92 ns | 3.95 ns |
-| sf_hot (sf, 105 C) | 8.23 ns | 7.22 ns | 7.35 ns | 6.20 ns |
-| fs_cold (fs, -40 C) | 5.09 ns | 4.55 ns | 4.52 ns | 3.90 ns |
-| fs_hot (fs, 105 C) | 7.95 ns | 7.25 ns | 6.95 ns | 6.14 ns |
-| ss_cold_high (ss, -40 C, wcs) | 6.29 ns | 5.21 ns | 5.71 ns | 4.49 ns |
-| ss_hot_bcs (ss, 105 C, bcs) | 8.96 ns | 7.77 ns | 8.00 ns | 6.65 ns |
-| ff_hot_low_wcs (ff, 105 C, wcs) | 7.38 ns | 6.77 ns | 6.47 ns | 5.76 ns |
-| ff_cold_wcs (ff, -40 C, wcs) | 4.67 ns | 4.21 ns | 4.18 ns | 3.64 ns |
+| sf_cold (sf, -40 C) | 6.77 ns | 5.92 ns | 5.90 ns | 4.93 ns |
+| sf_hot (sf, 105 C) | 10.47 ns | 9.46 ns | 9.02 ns | 7.87 ns |
+| fs_cold (fs, -40 C) | 6.49 ns | 5.96 ns | 5.54 ns | 4.91 ns |
+| fs_hot (fs, 105 C) | 10.28 ns | 9.57 ns | 8.69 ns | 7.89 ns |
+| ss_cold_high (ss, -40 C, wcs) | 8.16 ns | 7.08 ns | 6.94 ns | 5.72 ns |
+| ss_hot_bcs (ss, 105 C, bcs) | 11.30 ns | 10.11 ns | 9.69 ns | 8.34 ns |
+| ff_hot_low_wcs (ff, 105 C, wcs) | 9.62 ns | 9.01 ns | 8.18 ns | 7.48 ns |
+| ff_cold_wcs (ff, -40 C, wcs) | 6.00 ns | 5.53 ns | 5.16 ns | 4.63 ns |
 
-both_off_ns was zero in all 32 runs, and the largest delay 8.96 ns at ss_hot_bcs.
+both_off_ns was zero in all 32 runs, and the largest delay 11.30 ns at ss_hot_bcs.
 
 In the whole core, the settling row of the same CI run gave 349.5 ns at typ and 429.1 ns at slow_hot with CGP and CGN, against 351.15 and 430.47 ns with the first cut, and VSWL moved by at most 65.7 and 58.7 mV.
 

@@ -1,11 +1,74 @@
 # Runs outside CI
 
-These runs are too long for CI. Their configurations are runs/brace-long.toml, which includes signoff/brace.toml and adds the benches below, and runs/brace-crossed.toml, which adds the crossed corners. Every figure here is from `signoff sim` on 2026-12-20, on the netlists that `make views` builds from tree cddf0e1, with the unit array from its C-only extraction wherever a deck includes brace_core. The runs of one section shared the machine with the others, so their times are wall times on a loaded machine, not CPU times.
+These runs are too long for CI. Their configurations are runs/brace-long.toml, which includes signoff/brace.toml and adds the benches below, and runs/brace-crossed.toml, which adds the crossed corners. Every figure here is from `signoff sim` on 2026-12-20, on the netlists that `make views` builds from tree cddf0e1, with the unit array from its C-only extraction wherever a deck includes brace_core. The runs shared a loaded machine, so no times are quoted here (doc/cpu.md has the CPU times).
 
-SEQUENCING
+## Power sequencing (make sequencing)
 
-CROSSED
+Both decks drive brace_core and brace_load with every section bit following VDDL, as flip-flops that woke at 1 would, and RST_N following VDDL as a pull-up to the logic rail would hold it. The reference rises with VDD and, like the PMOS mirror that would feed it, fades as IREF comes within 0.1 V of VDD. sequencing_vdd_first ramps VDD first, then VDDL, drops VDDL for 10 us and brings it back; sequencing_vddl_first ramps VDDL first and VDD after it. RST_N is then pulsed low with VDDL present, and the first code (every section on) is written. The figure is the largest VOUT before that code, against the plan's 0.5 LSB (4.7 mV a step), and full scale after it shows the DAC left the dump.
 
-ALTERNATING
+`signoff sim runs/brace-long.toml sequencing_vdd_first sequencing_vddl_first --corner typ,slow,slow_hot,fast --samples 0 -j 3 --at ramp=1e-5,1e-3`:
 
-LINEARITY
+| Deck | Corner | VDD ramp 10 us | VDD ramp 1 ms | Full scale after the code |
+|---|---|---|---|---|
+| sequencing_vdd_first | typ | 0.220 LSB | 0.220 LSB | 1.1990 V |
+| sequencing_vdd_first | slow | 0.207 LSB | 0.148 LSB | 1.3057 V |
+| sequencing_vdd_first | slow_hot | 0.187 LSB | 0.154 LSB | 1.3386 V |
+| sequencing_vdd_first | fast | 0.321 LSB | 0.321 LSB | 1.0696 V |
+| sequencing_vddl_first | typ | 0.220 LSB | 0.220 LSB | 1.1990 V |
+| sequencing_vddl_first | slow | 0.203 LSB | 0.148 LSB | 1.3057 V |
+| sequencing_vddl_first | slow_hot | 0.185 LSB | 0.154 LSB | 1.3386 V |
+| sequencing_vddl_first | fast | 0.321 LSB | 0.321 LSB | 1.0696 V |
+
+VDD last with CLK stopped high until the code is written (`signoff sim runs/brace-long.toml sequencing_vddl_first --corner typ,slow,slow_hot,fast --samples 0 --at clk_high=1`, VDD ramp 10 us): 0.222 LSB at typ (full scale 1.1990 V after the code); 0.206 LSB at slow (full scale 1.3057 V after the code); 0.200 LSB at slow_hot (full scale 1.3386 V after the code); 0.323 LSB at fast (full scale 1.0696 V after the code).
+
+Four mismatch samples of each deck at typ with the 10 us ramp (`signoff sim runs/brace-long.toml sequencing_vdd_first sequencing_vddl_first --corner typ -j 2 --at ramp=1e-5`, the configuration's seed, so both decks draw the same four arrays): sequencing_vdd_first 0.219 LSB, 0.220 LSB, 0.220 LSB, 0.221 LSB (full scale 1.2136, 1.2088, 1.1915, 1.1900 V); sequencing_vddl_first 0.219 LSB, 0.220 LSB, 0.220 LSB, 0.221 LSB (full scale 1.2136, 1.2088, 1.1915, 1.1900 V).
+
+Every run met the plan's 0.5 LSB, the largest at fast (0.32 LSB). At typ and fast the 10 us and the 1 ms ramps read the same, so the largest output there comes from the reset release rather than the ramp. Before the latch's power-up capacitors the same runs read up to 0.56 LSB during the 10 us ramp and 0.81 LSB at the release (doc/notes, sequencing-gate-lag). The decks use Gear integration with a charge tolerance of 1e-16: with the default, or with the trapezoidal rule, several runs stopped with 'timestep too small' at IREF as RST_N fell or while VDD ramped.
+
+
+## Crossed corners (make crossed)
+
+Each block's shortest bench once at the crossings that the specification's ranges allow, with runs/brace-crossed.toml: fullscale (bias and array), latch (brace_clock and the latches, at the row's four supply pairs), settling (the core and the load) and inl (the core, one walk without mismatch). `signoff sim runs/brace-crossed.toml fullscale latch settling inl --corner sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_high,ss_hot_bcs,ff_hot_low_wcs,ff_cold_wcs --samples 0 -j 3`; the settling runs at ss_hot_bcs and ff_hot_low_wcs and the inl walks ran again with `--corner` naming them alone, as the first ones ran out of their time limit on the loaded machine (`signoff sim runs/brace-crossed.toml settling --corner ss_hot_bcs,ff_hot_low_wcs --samples 0 -j 2` and `signoff sim runs/brace-crossed.toml inl --corner sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_high,ss_hot_bcs,ff_hot_low_wcs,ff_cold_wcs --samples 0 -j 5`).
+
+| Corner | fullscale | latch delay, worst of 4 supply pairs | both_off_ns | settling | glitch rise / fall | inl without mismatch (DNL) |
+|---|---|---|---|---|---|---|
+| sf_cold | 25.510 uA | 6.77 ns | 0 | 350.6 ns | 4.54 / 4.77 LSB | stopped at 0.679 us |
+| sf_hot | 25.504 uA | 10.47 ns | 0 | 357.4 ns | 3.48 / 4.19 LSB | 0.02009 LSB (0.01987) |
+| fs_cold | 25.511 uA | 6.49 ns | 0 | 351.6 ns | 4.78 / 5.61 LSB | 0.01201 LSB (0.01085) |
+| fs_hot | 25.504 uA | 10.28 ns | 0 | 357.8 ns | 3.79 / 5.00 LSB | 0.02218 LSB (0.02150) |
+| ss_cold_high | 25.507 uA | 8.16 ns | 0 | 426.0 ns | 4.07 / 4.19 LSB | 0.01147 LSB (0.01035) |
+| ss_hot_bcs | 25.501 uA | 11.30 ns | 0 | 295.7 ns | 4.71 / 6.38 LSB | 0.01494 LSB (0.01426) |
+| ff_hot_low_wcs | 25.507 uA | 9.62 ns | 0 | 426.0 ns | 2.84 / 3.38 LSB | 0.03277 LSB (0.03427) |
+| ff_cold_wcs | 25.513 uA | 6.00 ns | 0 | 423.7 ns | 3.72 / 3.83 LSB | 0.01042 LSB (0.00958) |
+
+Every block worked at every crossed corner and met its row where it has one: full scale 25.501 to 25.513 uA, at least 0.75 uA (2.9%) from each limit; the latch at most 11.30 ns (ss_hot_bcs, VDD 3.0 V, VDDL 1.08 V) with both_off_ns zero in all 32 runs (doc/latch.md has each pair); settling 295.7 to 426.0 ns. The inl walks that finished read 0.011 to 0.033 LSB without mismatch. The walk at sf_cold stopped with 'timestep too small' at IREF 0.68 us into the run, at the reset release, which is the simulator's failure rather than the circuit's (the settling and fullscale runs at sf_cold pass the same release); it stands in signoff/pending.
+
+Two earlier crossed runs of this step failed and were mended: with a junction gmin of 1e-11 in the sign-off options, the settling run at sf_hot read 2,331.7 ns, from an operating point that drifted (doc/design_review.rst, row 2.14); and with the DUMP pull-down limited to 1 uA, the fullscale run at fs_cold and five of the inl walks stopped at IREF. The figures above are from the mended tree.
+
+
+## 2 MS/s alternating run, ten periods (make alternating-long)
+
+brace_core and brace_load with the code alternating 0 and 255 at 2 MS/s for ten periods, then full scale and code 0 held 2 us each for the settled levels. `signoff sim runs/brace-long.toml alternating_long --corner typ,slow,slow_hot,fast -j 2`; typ and slow ran again with `--corner typ,slow`, as the first ones ran out of their 60-minute limit on the loaded machine.
+
+| Corner | last step settled | last rise / last fall | VBP drift, last period, peak | VSWL drift, last period, peak | hold tail |
+|---|---|---|---|---|---|
+| typ | 349.49 ns | 329.87 / 349.49 ns | -0.106, -0.000, 1.849 mV | -0.347, -0.004, 65.735 mV | 0.0000 LSB |
+| slow | 415.47 ns | 410.17 / 415.47 ns | -0.094, -0.000, 1.483 mV | -0.407, -0.003, 73.486 mV | 0.0090 LSB |
+| slow_hot | 429.10 ns | 396.37 / 429.10 ns | -0.160, -0.001, 2.193 mV | -0.813, -0.001, 58.755 mV | 0.0094 LSB |
+| fast | 282.13 ns | 273.37 / 282.13 ns | -0.075, -0.001, 1.554 mV | -0.119, -0.015, 73.183 mV | 0.0204 LSB |
+
+The worst corner is slow_hot, where the CI row runs four periods: its last step there read 429.09 ns in CI, the same as in ten periods, so four periods show the drift. VSWL and VBP moved by 0.015 mV or less over the last period (the middle figure of each drift column) against 0.08 to 0.8 mV over all ten, so the drift has stopped growing by the tenth period.
+
+
+## INL and test-mode rebuild (make linearity)
+
+The inl and testmode benches walk the codes in time (doc/cpu.md says why), about 10 minutes a walk on the extracted array. `make linearity` runs the rows' own samples and corners (80 inl walks and 20 testmode walks, about 16 core-hours); it has not been run. The walks made:
+
+| Walk | inl_max_lsb | dnl_max_lsb | LSB | dump_max_v | Command |
+|---|---|---|---|---|---|
+| inl, fast, sample 1 | 0.07502 | 0.0553 | 4.25708 mV | 0.0002 | `signoff sim runs/brace-long.toml inl --corner fast --samples 2` |
+| inl, fast, sample 2 | 0.12622 | 0.08137 | 4.22827 mV | 0.0002 | `signoff sim runs/brace-long.toml inl --corner fast --samples 2` |
+| inl, fast, sample 3 | 0.15391 | 0.1055 | 4.16925 mV | 0.0002 | `signoff sim runs/brace-long.toml inl --corner fast --samples 4` |
+| inl, fast, sample 4 | 0.11551 | 0.09438 | 4.16703 mV | 0.0001 | `signoff sim runs/brace-long.toml inl --corner fast --samples 4` |
+
+The first circuit's walks at fast (old latch, schematic array, `signoff sim runs/brace-long.toml inl --corner fast --samples 4`) read 0.1448, 0.1957, 0.1242 and 0.1142 LSB for samples 1 to 4. Both rows stay in signoff/pending: the samples above are far inside the 1.0 LSB limit, but the rows want 20 samples at four corners (and 20 at typ for testmode), which no run has made.

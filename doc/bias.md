@@ -79,6 +79,8 @@ Every figure below is from `signoff sim` on 2026-12-20, on the netlists that `ma
 
 The figures come from one run, `signoff sim runs/brace-crossed.toml fullscale compliance --corner typ,slow,slow_hot,fast,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_high,ss_hot_bcs,ff_hot_low_wcs,ff_cold_wcs -j 2 --out build/signoff/bias`, and the compliance row's own run, `signoff sim signoff/brace.toml compliance --corner slow --out build/signoff/bias`, gave the same figure. A fullscale run takes about 28 s of CPU and a compliance run about 52 s. Compliance, which the row takes at slow only, read 0.0010 to 0.0015 LSB at the other 3.0 and 3.3 V corners and 0.0040 to 0.0081 LSB at the 3.6 V corners, still 30 times under the limit.
 
+Those runs predate the latch's power-up capacitors and the extracted array in every deck. In the CI run of 2026-12-20 on tree cddf0e1 the fullscale row read 25.498 to 25.513 uA at the four corners, with iout_drift_ua at most 0.0026 uA, and the compliance row 0.0725 LSB at slow, a hundred times the 0.00074 LSB above and still under a third of the limit. The cause of that rise has not been traced: the bench reads each level on both slopes of a 0.5 V/us ramp, so anything that settles slowly and differently on the two slopes, such as the slow tail of the settling holds (doc/notes, sim-settling-release), is a candidate.
+
 The cascodes raised VBC by 3 to 6 mV over the corners, because MN2 no longer carries 1.2 to 2.5% extra, so the source stack's VSD margin above its 1% loss point is that much smaller than the 0.09 to 0.1 V above.
 
 Under mismatch, full scale spreads with a standard deviation of 1.65% at typ (seeds 1 to 30 of the kit's mismatch models on brace_bias and the array alone, section lines held, 2026-12-20). With MN0 and MN1 kept free of mismatch it was 0.61%, so about 1.5% comes from that pair, with 32 um2 of gate each. No row bounds this, since the fullscale row is taken without mismatch.

@@ -41,7 +41,7 @@ Each block's shortest bench once at the crossings that the specification's range
 | ff_hot_low_wcs | 25.507 uA | 9.62 ns | 0 | 426.0 ns | 2.84 / 3.38 LSB | 0.03277 LSB (0.03427) |
 | ff_cold_wcs | 25.513 uA | 6.00 ns | 0 | 423.7 ns | 3.72 / 3.83 LSB | 0.01042 LSB (0.00958) |
 
-Every block worked at every crossed corner and met its row where it has one: full scale 25.501 to 25.513 uA, at least 0.75 uA (2.9%) from each limit; the latch at most 11.30 ns (ss_hot_bcs, VDD 3.0 V, VDDL 1.08 V) with both_off_ns zero in all 32 runs (doc/latch.md has each pair); settling 295.7 to 426.0 ns. The inl walks that finished read 0.011 to 0.033 LSB without mismatch. The walk at sf_cold stopped with 'timestep too small' at IREF 0.68 us into the run, at the reset release, which is the simulator's failure rather than the circuit's (the settling and fullscale runs at sf_cold pass the same release); it stands in signoff/pending.
+Every block worked at every crossed corner and met its row where it has one: full scale 25.501 to 25.513 uA, at least 0.75 uA (2.9%) from each limit; the latch at most 11.30 ns (ss_hot_bcs, VDD 3.0 V, VDDL 1.08 V) with both_off_ns zero in all 32 runs (doc/latch.md has each pair); settling 295.7 to 426.0 ns. The inl walks that finished read 0.010 to 0.033 LSB without mismatch. The walk at sf_cold stopped with 'timestep too small' at IREF 0.68 us into the run, at the reset release, which is the simulator's failure rather than the circuit's (the settling and fullscale runs at sf_cold pass the same release); it stands in signoff/pending.
 
 Two earlier crossed runs of this step failed and were mended: with a junction gmin of 1e-11 in the sign-off options, the settling run at sf_hot read 2,331.7 ns, from an operating point that drifted (doc/design_review.rst, row 2.14); and with the DUMP pull-down limited to 1 uA, the fullscale run at fs_cold and five of the inl walks stopped at IREF. The figures above are from the mended tree.
 

@@ -71,4 +71,4 @@ The inl and testmode benches walk the codes in time (doc/cpu.md says why), about
 | inl, fast, sample 3 | 0.15391 | 0.1055 | 4.16925 mV | 0.0002 | `signoff sim runs/brace-long.toml inl --corner fast --samples 4` |
 | inl, fast, sample 4 | 0.11551 | 0.09438 | 4.16703 mV | 0.0001 | `signoff sim runs/brace-long.toml inl --corner fast --samples 4` |
 
-The first circuit's walks at fast (old latch, schematic array, `signoff sim runs/brace-long.toml inl --corner fast --samples 4`) read 0.1448, 0.1957, 0.1242 and 0.1142 LSB for samples 1 to 4. Both rows stay in signoff/pending: the samples above are far inside the 1.0 LSB limit, but the rows want 20 samples at four corners (and 20 at typ for testmode), which no run has made.
+The first circuit's walks at fast (old latch, schematic array, `signoff sim runs/brace-long.toml inl --corner fast --samples 4`) read 0.1448, 0.1957, 0.1242 and 0.1142 LSB for samples 1 to 4. The first circuit's testmode walk at typ without mismatch (`signoff sim runs/brace-long.toml testmode --corner typ --samples 0`, same netlists) read a rebuild error of 0.01653 LSB; testmode was not walked in this step. Both rows stay in signoff/pending: the samples above are far inside the 1.0 LSB limit, but the rows want 20 samples at four corners (and 20 at typ for testmode), which no run has made.

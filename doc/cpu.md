@@ -21,7 +21,7 @@ In that run the function bench stopped at slow with 'timestep too small' at IREF
 ### Against the plan's budgets
 
 - No single run over 25 minutes: missed by the function runs, 27.7 to 30.1 minutes. The first circuit's function run took 33.4 minutes; the fold-free latch took it to 25.2 minutes of CPU at typ in a run on an idle machine, and the latch's power-up capacitors (doc/notes, sequencing-gate-lag) and the extracted array put it back over. The item stands in signoff/pending.
-- Whole CI under 45 minutes: met, 32.7 minutes; the aim of 30 minutes is not met.
+- Whole CI under 45 minutes: met, 32.7 minutes, and 34.4 minutes on tree f183381 with all four function runs ending (idle machine, 8 cores, 2026-12-20, SIGNOFF OPEN); the aim of 30 minutes is not met.
 
 ## One INL sample
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from brace.readings import read_wrdata
-from brace.settling import held_level, step_settling
+from brace.settling import dump_level, held_scale, step_settling
 
 PERIOD_S = 1e-6
 # code 0 is read just before each rising step at 1, 2, 3 us and so on
@@ -28,18 +28,15 @@ if periods < 2 or abs(time[-1] - (periods + 1) * PERIOD_S - 2 * HOLD_S) > 1e-9:
                      "and the two holds")
 train_end = (periods + 1) * PERIOD_S
 
-dump_v = float(np.max(wave["v(xdut.dump)"][time >= 0.9 * PERIOD_S]))
+try:
+    dump_v = dump_level(time, wave["v(xdut.dump)"], 0.9 * PERIOD_S)
+    full, zero, lsb, tail = held_scale(time, vout, train_end + HOLD_S - BEFORE_STEP_S, train_end + 2 * HOLD_S - BEFORE_STEP_S,
+                                       SPAN_S, FLOOR_V)
+except ValueError as error:
+    raise SystemExit(str(error)) from None
 print(f"dump_v = {dump_v:.4f}")
-if dump_v > 0.5:
-    raise SystemExit(f"DUMP reaches {dump_v:.3f} V while the steps are measured: the dump flag is set")
-
-full, full_tail = held_level(time, vout, train_end + HOLD_S - BEFORE_STEP_S, SPAN_S, FLOOR_V)
-zero, zero_tail = held_level(time, vout, train_end + 2 * HOLD_S - BEFORE_STEP_S, SPAN_S, FLOOR_V)
-lsb = (full - zero) / 255
-if not lsb > 0:
-    raise SystemExit(f"full scale {full:g} V is not above code 0 at {zero:g} V")
+print(f"hold_tail_lsb = {tail / lsb:.4f}")
 half_band = 0.5 * lsb
-print(f"hold_tail_lsb = {max(abs(full_tail), abs(zero_tail)) / lsb:.4f}")
 
 # last rising step on the edge at periods us, last falling step on the one half a period later
 last_rise = time <= (periods + 0.5) * PERIOD_S - 1e-9

@@ -1,8 +1,10 @@
 BRACE supply power: code alternating 0 and 255 at 1 MS/s
 .include top_drive.inc
 
-* With the default truncation tolerance the step collapsed at the reset release ('timestep too small').
-.option trtol=1
+* ngspice's default truncation tolerance: at 3 this run stopped with 'timestep too small' 0.3 ns into
+* the code change at 7.2 us, and at 1 it took 60% more time points at each clock edge
+* (doc/notes, sim-function-time).
+
 .include power_stimulus.inc
 
 .tran 2n 14u 0 20n

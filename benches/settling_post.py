@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from brace.readings import read_wrdata
-from brace.settling import falling_edge, held_level, step_settling, wrong_way_excursion
+from brace.settling import dump_level, falling_edge, held_scale, step_settling, wrong_way_excursion
 
 # each code is held 3 us; its settled level comes from readings 10 ns before the next step and 1
 # and 2 us before that, at the same phase of the clock, with the rest of a decaying tail added
@@ -18,19 +18,15 @@ wave = read_wrdata(folder / "settling.txt", "time", "v(vout)", "v(clk)", "v(xdut
                    "v(xdut.dump)")
 time, vout, clock = wave["time"], wave["v(vout)"], wave["v(clk)"]
 
-steps = time >= 1.9e-6
-dump_v = float(np.max(wave["v(xdut.dump)"][steps]))
+try:
+    dump_v = dump_level(time, wave["v(xdut.dump)"], 1.9e-6)
+    full, zero, lsb, tail = held_scale(time, vout, HOLD_END_RISE_S - BEFORE_STEP_S, HOLD_END_FALL_S - BEFORE_STEP_S,
+                                       SPAN_S, FLOOR_V)
+except ValueError as error:
+    raise SystemExit(str(error)) from None
 print(f"dump_v = {dump_v:.4f}")
-if dump_v > 0.5:
-    raise SystemExit(f"DUMP reaches {dump_v:.3f} V while the steps are measured: the dump flag is set")
-
-full, full_tail = held_level(time, vout, HOLD_END_RISE_S - BEFORE_STEP_S, SPAN_S, FLOOR_V)
-zero, zero_tail = held_level(time, vout, HOLD_END_FALL_S - BEFORE_STEP_S, SPAN_S, FLOOR_V)
-lsb = (full - zero) / 255
-if not lsb > 0:
-    raise SystemExit(f"full scale {full:g} V is not above code 0 at {zero:g} V")
+print(f"hold_tail_lsb = {tail / lsb:.4f}")
 half_band = 0.5 * lsb
-print(f"hold_tail_lsb = {max(abs(full_tail), abs(zero_tail)) / lsb:.4f}")
 
 # the rising step goes out on the falling edge at 2 us, the falling step at 5 us
 rise = time <= HOLD_END_RISE_S - 1e-9
@@ -50,6 +46,7 @@ print(f"glitch_rise_lsb = {glitch_rise / lsb:.3f}")
 print(f"glitch_fall_lsb = {glitch_fall / lsb:.3f}")
 
 # bias line excursions over both steps, from where they sat at code 0
+steps = time >= 1.9e-6
 for node in ("vbp", "vswl"):
     trace = wave[f"v(xdut.{node})"][steps]
     print(f"{node}_excursion_mv = {np.max(np.abs(trace - trace[0])) * 1e3:.3f}")

@@ -104,6 +104,31 @@ def held_level(time, signal, end, span, floor, longest=10e-6):
     return float(last + tail), float(tail)
 
 
+def held_scale(time, signal, full_end, zero_end, span, floor, codes=255):
+    """Full scale and code 0 from their holds (held_level), the LSB between them, and the larger of
+    the two tails added to their last readings."""
+    full, full_tail = held_level(time, signal, full_end, span, floor)
+    zero, zero_tail = held_level(time, signal, zero_end, span, floor)
+    lsb = (full - zero) / codes
+    if not lsb > 0:
+        raise ValueError(f"full scale {full:g} V is not above code 0 at {zero:g} V")
+    return full, zero, lsb, max(abs(full_tail), abs(zero_tail))
+
+
+def dump_level(time, dump, after, high=0.5):
+    """Highest DUMP level from `after` to the end of the record. DUMP swings to VDD; above `high`
+    volts the dump flag is set, every section is off and nothing the bench reads there is the DAC's,
+    which is an error."""
+    time, dump = as_waveform(time, dump, "DUMP")
+    after = float(after)
+    if not time[0] <= after < time[-1]:
+        raise ValueError(f"{after:g} s is outside the record, {time[0]:g} to {time[-1]:g} s")
+    level = float(np.max(dump[time >= after]))
+    if level > high:
+        raise ValueError(f"DUMP reaches {level:.3f} V while the bench measures: the dump flag is set")
+    return level
+
+
 def step_settling(time, signal, clock, final, half_band, after=None):
     """Settling time of the step launched by the first falling clock edge after `after`."""
     return settling_time(time, signal, falling_edge(time, clock, after), final, half_band)

@@ -125,7 +125,7 @@ After the first circuit, the plan was changed for a latch with no loop while tra
    * - 2.5
      - CI over its budget with the function run at 33 minutes a corner, the INL samples at 120 s and the 2 MS/s run at every corner.
      - serious
-     - The 2 MS/s row runs at one corner with four periods; ten periods at every corner are a recorded run. The inl and testmode rows stay outside CI (row 2.10).
+     - The 2 MS/s row runs at one corner with four periods; ten periods at every corner are a recorded run. The inl and testmode rows stay outside CI (row 2.10). The function bench integrates the clock edges at trtol=3 in place of 1, and the power bench at ngspice's default of 7, which took the function run from 27.7 to 30.1 minutes down to 17.6 to 21.7 minutes with the same levels (doc/notes, sim-function-time).
      - doc/cpu.md and the CI wall time of each landing.
    * - 2.6
      - An interlock switched in only while CLK is high never acts, so both switches could be off together for a few ns.
@@ -155,7 +155,7 @@ After the first circuit, the plan was changed for a latch with no loop while tra
    * - 2.11
      - Found in this step: transients stop with 'timestep too small' at IREF once a time point fails, for example at the bias's reset logic 8 ns after the release in the walk on the extracted array, and at 13.2 us in the function bench without trtol=1.
      - serious
-     - The function and power benches keep trtol=1; the walks, and the function bench since its run at slow stopped 87 ns after the release in CI, hold the time step short through the release with PWL corners every 2 ns.
+     - The walks, and the function and power benches since the function run at slow stopped 87 ns after the release in CI, hold the time step short through the release with PWL corners every 2 ns. The function bench also tightens the truncation tolerance to 3, where at ngspice's 7 its run at typ stopped at a code change; the power bench stopped at 3 and runs at 7 (doc/notes, sim-function-time).
      - Every transient row in CI; doc/notes, sim-walk-tolerance.
    * - 2.12
      - Found in this step: the drawn section lines carry 14 to 321 fF, 75 to 90% of it to the other lines, against an estimate of 15 to 29 fF, and VBP moves 1.5 to 1.9 mV on a full-scale step against 0.03 mV on the schematic.

@@ -7,7 +7,8 @@ import pytest
 
 from brace.linearity import endpoint_fit, inl_max_lsb
 from brace.readings import read_wrdata
-from brace.settling import falling_edge, held_level, settling_time, step_settling, wrong_way_excursion
+from brace.settling import (dump_level, falling_edge, held_level, held_scale, settling_time, step_settling,
+                            wrong_way_excursion)
 from brace.testmode import rebuild_error_lsb, rebuild_inl, rebuild_levels
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -270,6 +271,40 @@ def test_held_level_refuses_bad_arguments(end, span, floor, reason):
     time = np.linspace(0, 4e-6, 401)
     with pytest.raises(ValueError, match=reason):
         held_level(time, np.zeros_like(time), end, span, floor)
+
+
+def test_held_scale_gives_both_levels_their_lsb_and_the_larger_tail():
+    time = np.linspace(0, 8e-6, 8001)
+    # full scale held to 4 us with a tail, then code 0 held flat
+    signal = np.where(time < 4e-6, 1.2 - 0.01 * np.exp(-time / 1e-6), 0.003)
+    full, zero, lsb, tail = held_scale(time, signal, 3.99e-6, 7.99e-6, 1e-6, 1e-6)
+    assert full == pytest.approx(1.2, abs=1e-6)
+    assert zero == pytest.approx(0.003, abs=1e-9)
+    assert lsb == pytest.approx((1.2 - 0.003) / 255, rel=1e-5)
+    assert tail == pytest.approx(0.01 * np.exp(-3.99), rel=1e-3)
+
+
+def test_held_scale_refuses_full_scale_at_or_under_code_0():
+    time = np.linspace(0, 8e-6, 801)
+    with pytest.raises(ValueError, match="not above code 0"):
+        held_scale(time, np.full_like(time, 0.5), 3.99e-6, 7.99e-6, 1e-6, 1e-6)
+
+
+def test_dump_level_is_the_highest_after_the_start():
+    time = np.linspace(0, 4e-6, 401)
+    dump = np.where(time < 1e-6, 3.3, 1e-4 * np.sin(time * 1e7))
+    assert dump_level(time, dump, 1.5e-6) == pytest.approx(1e-4, rel=1e-2)
+
+
+@pytest.mark.parametrize("after, reason", [
+    (0.5e-6, "dump flag is set"),
+    (5e-6, "outside the record"),
+])
+def test_dump_level_refuses_a_set_flag_and_a_start_outside_the_record(after, reason):
+    time = np.linspace(0, 4e-6, 401)
+    dump = np.where(time < 1e-6, 3.3, 0.0)
+    with pytest.raises(ValueError, match=reason):
+        dump_level(time, dump, after)
 
 
 def test_clock_without_a_falling_edge_is_an_error():

@@ -2,7 +2,7 @@ BRACE supply power: code alternating 0 and 255 at 1 MS/s
 .include top_drive.inc
 
 * ngspice's default truncation tolerance: at 3 this run stopped with 'timestep too small' 0.3 ns into
-* the code change at 7.2 us, and at 1 it took 60% more time points at each clock edge
+* the code change at 7.2 us; at 1 the function run took 60% more time points in its first 4 us
 * (doc/notes, sim-function-time).
 
 .include power_stimulus.inc

@@ -141,12 +141,13 @@ def walk(count):
     points = [(0, -1)]
     for index, start in zip(range(-1, count - 1), starts):
         if index < 0:
-            # Corners hold the time step short through the release, and for 60 ns after it while the
-            # bias's reset logic switches: a step that failed there never recovered (doc/notes,
-            # sim-walk-tolerance).
+            # Corners hold the time step short through the release, and every 2 ns for 200 ns after
+            # it while the bias's reset logic switches, as in the function bench: a step that failed
+            # there never recovered, and with 60 ns of corners walks at slow and sf_cold still
+            # stopped 79 ns after the release (doc/notes, sim-walk-tolerance).
             points += [(start + RELEASE_EDGE_NS * k / 10, round(index + k / 20, 2)) for k in range(21)]
             end = start + 2 * RELEASE_EDGE_NS
-            points += [(end + 2 * k, 0) for k in range(1, 31)]
+            points += [(end + 2 * k, 0) for k in range(1, 101)]
         else:
             points += [(start, index), (start + 2 * WALK_EDGE_NS, index + 1)]
     points.append((starts[-1], count - 1))

@@ -151,11 +151,11 @@ After the first circuit, the plan was changed for a latch with no loop while tra
      - Found in this step: with the fold-free latch, a DC sweep of the core still falls back to gmin stepping at most section flips and comes back with the dump flag set. Most of a flip's 520 Newton iterations go to the latch's 50 nA clamp nodes, and even 53 a flip over 255 flips is above 80 s a sample.
      - serious
      - No fix without several times the clamps' standing current. The benches walk the codes in time with a loose truncation tolerance, about 9 minutes a sample on the extracted array, outside CI (doc/notes, sim-dc-sweep-attempts and sim-walk-tolerance).
-     - inl and testmode rows in signoff/pending, with three recorded attempts; make linearity.
+     - inl and testmode rows in signoff/pending, with three recorded attempts; make linearity, of which 64 walks are recorded (20 inl samples at fast and at slow_hot, 4 at slow, testmode's 20 at typ: doc/runs.md).
    * - 2.11
      - Found in this step: transients stop with 'timestep too small' at IREF once a time point fails, for example at the bias's reset logic 8 ns after the release in the walk on the extracted array, and at 13.2 us in the function bench without trtol=1.
      - serious
-     - The walks, and the function and power benches since the function run at slow stopped 87 ns after the release in CI, hold the time step short through the release with PWL corners every 2 ns. The function bench also tightens the truncation tolerance to 3, where at ngspice's 7 its run at typ stopped at a code change; the power bench stopped at 3 and runs at 7 (doc/notes, sim-function-time).
+     - The walks, and the function and power benches since the function run at slow stopped 87 ns after the release in CI, hold the time step short through the release with PWL corners every 2 ns, for 200 ns after it (the walks' 60 ns left two slow samples and the crossed sf_cold walk stopped 79 ns after the release). The function bench also tightens the truncation tolerance to 3, where at ngspice's 7 its run at typ stopped at a code change; the power bench stopped at 3 and runs at 7 (doc/notes, sim-function-time).
      - Every transient row in CI; doc/notes, sim-walk-tolerance.
    * - 2.12
      - Found in this step: the drawn section lines carry 14 to 321 fF, 75 to 90% of it to the other lines, against an estimate of 15 to 29 fF, and VBP moves 1.5 to 1.9 mV on a full-scale step against 0.03 mV on the schematic.

@@ -27,13 +27,13 @@ In that run the function bench stopped at slow with 'timestep too small' at IREF
 
 The plan asks for one INL sample in 60 s or less on one core, as one .dc sweep of a decoded code source with CLK low, 80 s at most. That is out of reach after three recorded attempts (doc/notes, sim-dc-sweep-attempts, and doc/design_review.rst, row 2.10): even with the fold-free latch, a DC sweep of the core falls back to gmin stepping at most section flips, most of the 520 Newton iterations a flip go to the latch's 50 nA clamp nodes, and the restarts come back with the dump flag set.
 
-The inl and testmode benches therefore walk the codes in time: the decoder ramps the section bits to the next code over 1 ns, and the output is read just before the next move, with a loose truncation tolerance because only the settled levels count (doc/notes, sim-walk-tolerance). One walk of the 256 codes on the extracted array takes about 9.4 minutes of CPU at typ, so the rows' 80 inl runs and 20 testmode runs (about 16 core-hours) stay outside CI, in runs/brace-long.toml, and both rows stand in signoff/pending. The runs that were made are in doc/runs.md.
+The inl and testmode benches therefore walk the codes in time: the decoder ramps the section bits to the next code over 1 ns, and the output is read just before the next move, with a loose truncation tolerance because only the settled levels count (doc/notes, sim-walk-tolerance). One walk of the 256 codes on the extracted array took about 9.4 minutes of CPU at typ on an idle machine, and 10.4 to 17.3 minutes with eight walks on the eight cores (make linearity's runs of 2026-12-20), so the rows' 80 inl runs and 20 testmode runs (about 21 core-hours at that rate) stay outside CI, in runs/brace-long.toml, and both rows stand in signoff/pending. The runs that were made are in doc/runs.md.
 
 ## Runs outside CI
 
 | Run | Circuit | Time a run |
 |---|---|---|
-| inl (make linearity) | brace_core and brace_load, extracted array | about 9.4 min of CPU at typ on an idle machine |
-| testmode (make linearity) | brace_core and brace_load, extracted array | not run in this step |
+| inl (make linearity) | brace_core and brace_load, extracted array | about 9.4 min of CPU at typ on an idle machine; 10.4 to 17.3 min at fast and slow_hot with eight walks on the machine |
+| testmode (make linearity) | brace_core and brace_load, extracted array | 11.6 to 15.8 min at typ with eight walks on the machine |
 | sequencing_vdd_first, sequencing_vddl_first (make sequencing) | brace_core and brace_load | see doc/runs.md |
 | alternating_long (make alternating-long) | brace_core and brace_load, extracted array | see doc/runs.md |

@@ -1,6 +1,6 @@
 # Runs outside CI
 
-These runs are too long for CI. Their configurations are runs/brace-long.toml, which includes signoff/brace.toml and adds the benches below, and runs/brace-crossed.toml, which adds the crossed corners. Every figure here is from `signoff sim` on 2026-12-20, on the netlists that `make views` builds from tree cddf0e1, with the unit array from its C-only extraction wherever a deck includes brace_core. The runs shared a loaded machine, so no times are quoted here (doc/cpu.md has the CPU times).
+These runs are too long for CI. Their configurations are runs/brace-long.toml, which includes signoff/brace.toml and adds the benches below, and runs/brace-crossed.toml, which adds the crossed corners. Every figure here is from `signoff sim` on 2026-12-20, on the netlists that `make views` builds from tree cddf0e1 (the INL section names its own tree, with the same circuits), with the unit array from its C-only extraction wherever a deck includes brace_core. The runs shared a loaded machine; the INL section gives its walks' times with the load they ran under, and doc/cpu.md the CPU times.
 
 ## Power sequencing (make sequencing)
 
@@ -32,7 +32,7 @@ Each block's shortest bench once at the crossings that the specification's range
 
 | Corner | fullscale | latch delay, worst of 4 supply pairs | both_off_ns | settling | glitch rise / fall | inl without mismatch (DNL) |
 |---|---|---|---|---|---|---|
-| sf_cold | 25.510 uA | 6.77 ns | 0 | 350.6 ns | 4.54 / 4.77 LSB | stopped at 0.679 us |
+| sf_cold | 25.510 uA | 6.77 ns | 0 | 350.6 ns | 4.54 / 4.77 LSB | stopped at 0.679 us; 0.01104 LSB (0.00991) with the longer release corners |
 | sf_hot | 25.504 uA | 10.47 ns | 0 | 357.4 ns | 3.48 / 4.19 LSB | 0.02009 LSB (0.01987) |
 | fs_cold | 25.511 uA | 6.49 ns | 0 | 351.6 ns | 4.78 / 5.61 LSB | 0.01201 LSB (0.01085) |
 | fs_hot | 25.504 uA | 10.28 ns | 0 | 357.8 ns | 3.79 / 5.00 LSB | 0.02218 LSB (0.02150) |
@@ -41,7 +41,7 @@ Each block's shortest bench once at the crossings that the specification's range
 | ff_hot_low_wcs | 25.507 uA | 9.62 ns | 0 | 426.0 ns | 2.84 / 3.38 LSB | 0.03277 LSB (0.03427) |
 | ff_cold_wcs | 25.513 uA | 6.00 ns | 0 | 423.7 ns | 3.72 / 3.83 LSB | 0.01042 LSB (0.00958) |
 
-Every block worked at every crossed corner and met its row where it has one: full scale 25.501 to 25.513 uA, at least 0.75 uA (2.9%) from each limit; the latch at most 11.30 ns (ss_hot_bcs, VDD 3.0 V, VDDL 1.08 V) with both_off_ns zero in all 32 runs (doc/latch.md has each pair); settling 295.7 to 426.0 ns. The inl walks that finished read 0.010 to 0.033 LSB without mismatch. The walk at sf_cold stopped with 'timestep too small' at IREF 0.68 us into the run, at the reset release, which is the simulator's failure rather than the circuit's (the settling and fullscale runs at sf_cold pass the same release); it stands in signoff/pending.
+Every block worked at every crossed corner and met its row where it has one: full scale 25.501 to 25.513 uA, at least 0.75 uA (2.9%) from each limit; the latch at most 11.30 ns (ss_hot_bcs, VDD 3.0 V, VDDL 1.08 V) with both_off_ns zero in all 32 runs (doc/latch.md has each pair); settling 295.7 to 426.0 ns. The inl walks read 0.010 to 0.033 LSB without mismatch. The walk at sf_cold stopped with 'timestep too small' at IREF 0.68 us into the run, 79 ns after the reset release, which is the simulator's failure rather than the circuit's (the settling and fullscale runs at sf_cold pass the same release). With the walk's corners through the release extended from 60 to 200 ns after it (INL section below), it ran through: `signoff sim runs/brace-crossed.toml inl --corner sf_cold --samples 0` read 0.01104 LSB (DNL 0.00991 LSB, dump_max_v 0) in 10.2 minutes.
 
 Two earlier crossed runs of this step failed and were mended: with a junction gmin of 1e-11 in the sign-off options, the settling run at sf_hot read 2,331.7 ns, from an operating point that drifted (doc/design_review.rst, row 2.14); and with the DUMP pull-down limited to 1 uA, the fullscale run at fs_cold and five of the inl walks stopped at IREF. The figures above are from the mended tree.
 
@@ -62,13 +62,23 @@ The worst corner is slow_hot, where the CI row runs four periods: its last step 
 
 ## INL and test-mode rebuild (make linearity)
 
-The inl and testmode benches walk the codes in time (doc/cpu.md says why), about 10 minutes a walk on the extracted array. `make linearity` runs the rows' own samples and corners (80 inl walks and 20 testmode walks, about 16 core-hours); it has not been run. The walks made:
+The inl and testmode benches walk the codes in time (doc/cpu.md says why), 10.4 to 17.3 minutes a walk on the extracted array with eight walks sharing the machine. `make linearity` runs the rows' own samples and corners, 80 inl walks and 20 testmode walks; these runs made 64 of them, on the netlists of tree f545a18, whose circuits and walk decks are those of cddf0e1 (2026-12-20):
 
-| Walk | inl_max_lsb | dnl_max_lsb | LSB | dump_max_v | Command |
-|---|---|---|---|---|---|
-| inl, fast, sample 1 | 0.07502 | 0.0553 | 4.25708 mV | 0.0002 | `signoff sim runs/brace-long.toml inl --corner fast --samples 2` |
-| inl, fast, sample 2 | 0.12622 | 0.08137 | 4.22827 mV | 0.0002 | `signoff sim runs/brace-long.toml inl --corner fast --samples 2` |
-| inl, fast, sample 3 | 0.15391 | 0.1055 | 4.16925 mV | 0.0002 | `signoff sim runs/brace-long.toml inl --corner fast --samples 4` |
-| inl, fast, sample 4 | 0.11551 | 0.09438 | 4.16703 mV | 0.0001 | `signoff sim runs/brace-long.toml inl --corner fast --samples 4` |
+- `signoff sim runs/brace-long.toml inl --corner fast,slow_hot -j 3 --out build/runs/linearity-fast-slow_hot`: 20 samples at fast and 20 at slow_hot;
+- `signoff sim runs/brace-long.toml testmode --corner typ -j 3 --out build/runs/linearity-testmode`: the row's 20 samples at typ;
+- `signoff sim runs/brace-long.toml inl --corner slow -j 2 --out build/runs/linearity-slow`: stopped after eight samples had started, to free the machine; samples 1, 2, 5 and 6 ended, and samples 3 and 4 stopped with 'timestep too small' at IREF at 0.679 us, 79 ns after the reset release (see below).
 
-The first circuit's walks at fast (old latch, schematic array, `signoff sim runs/brace-long.toml inl --corner fast --samples 4`) read 0.1448, 0.1957, 0.1242 and 0.1142 LSB for samples 1 to 4. The first circuit's testmode walk at typ without mismatch (`signoff sim runs/brace-long.toml testmode --corner typ --samples 0`, same netlists) read a rebuild error of 0.01653 LSB; testmode was not walked in this step. Both rows stay in signoff/pending: the samples above are far inside the 1.0 LSB limit, but the rows want 20 samples at four corners (and 20 at typ for testmode), which no run has made.
+| Bench | Corner | Samples | Worst | Mean | Worst DNL (inl) or direct INL (testmode) | dump_max_v |
+|---|---|---|---|---|---|---|
+| inl | fast | 20 | 0.19499 LSB (sample 19) | 0.1419 LSB | 0.1509 LSB | 0.0002 V |
+| inl | slow_hot | 20 | 0.17982 LSB (sample 19) | 0.1149 LSB | 0.1532 LSB | 0.0001 V |
+| inl | slow | 4 of 20 | 0.17253 LSB (sample 6) | 0.1223 LSB | 0.1189 LSB | 0.0001 V |
+| testmode (rebuild error) | typ | 20 | 0.01841 LSB (sample 14) | 0.0132 LSB | 0.18766 LSB | 0.0003 V |
+
+Each sample's inl_max_lsb at fast, samples 1 to 20: 0.07502, 0.12622, 0.15391, 0.11551, 0.12732, 0.17853, 0.12267, 0.15828, 0.19368, 0.17859, 0.15113, 0.16487, 0.08809, 0.13016, 0.12874, 0.11089, 0.17365, 0.10841, 0.19499, 0.15652. At slow_hot: 0.05437, 0.10208, 0.13478, 0.10532, 0.08898, 0.14706, 0.10651, 0.09300, 0.15911, 0.15584, 0.10753, 0.12863, 0.07952, 0.10090, 0.07897, 0.09700, 0.13471, 0.10444, 0.17982, 0.13943. At slow, samples 1, 2, 5 and 6: 0.07238, 0.12147, 0.12273, 0.17253. The testmode rebuild errors at typ, samples 1 to 20: 0.01170, 0.01360, 0.01234, 0.01285, 0.01060, 0.00930, 0.01067, 0.01098, 0.01745, 0.01284, 0.01580, 0.01151, 0.01163, 0.01841, 0.01690, 0.01468, 0.01229, 0.01373, 0.01138, 0.01516. The testmode walk runs the 256 codes too, so its direct INL (0.06326 to 0.18766 LSB over the 20 samples) is the INL at typ of the same mismatch draws, from the testmode deck rather than the inl deck.
+
+Every finished walk met the inl row's 1.0 LSB and the stretch goal's 0.5 LSB, the worst at 0.195 LSB, and every testmode sample met its 0.3 LSB. The runs at fast, slow_hot and testmode repeat the earlier walks of samples 1 to 4 at fast to the last digit. Both rows stay in signoff/pending, because they do not run in CI, and the inl row has not been walked at slow and typ with all 20 samples.
+
+The two walks that stopped at slow, and the crossed walk at sf_cold that stopped at 0.679 us as well (Crossed corners above), stopped 79 ns after the release, after the walk's corners every 2 ns for 60 ns had ended. The walk now keeps its corners for 200 ns after the release, as the function bench does (doc/notes, sim-walk-tolerance). With that walk, scratch copies of samples 3 and 4 at slow ran through and read 0.14931 and 0.11255 LSB, and samples 1 and 2 at slow (`signoff sim runs/brace-long.toml inl --corner slow --samples 2 -j 2` on the new walk) read 0.07240 and 0.12145 LSB against 0.07238 and 0.12147 LSB with the old one, so the longer corners leave the settled levels as they were.
+
+The first circuit's walks at fast (old latch, schematic array, `signoff sim runs/brace-long.toml inl --corner fast --samples 4`) read 0.1448, 0.1957, 0.1242 and 0.1142 LSB for samples 1 to 4, and its testmode walk at typ without mismatch a rebuild error of 0.01653 LSB.

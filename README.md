@@ -35,18 +35,18 @@ In test mode CODE[4:0] = 0 turns every source off, 1 to 15 turn on U1 to U15 alo
 
 ## Results
 
-Figures from the whole run of .ci/run on a clean clone of tree cddf0e1 (2026-12-20, `signoff run signoff/brace.toml`); the run on the tree before it, e3ee660, gave the same figures for every row but function, which stopped at slow there (doc/cpu.md). Every deck that includes brace_core simulates the unit array from the C-only extraction of its drawn layout (doc/array.md); the other blocks are schematic netlists. The model is not written. doc/cpu.md gives each run's time, and doc/runs.md the runs outside CI. Rows marked pending stand in signoff/pending with their reason.
+Figures from the whole run of .ci/run on a clean clone of tree af748fc (2026-12-20, `signoff run signoff/brace.toml`, SIGNOFF OPEN, 26.3 minutes of wall time); every row but power read the same as in the run on tree cddf0e1, before the function and power benches' truncation tolerance changed (doc/cpu.md). Every deck that includes brace_core simulates the unit array from the C-only extraction of its drawn layout (doc/array.md); the other blocks are schematic netlists. The model is not written. doc/cpu.md gives each run's time, and doc/runs.md the runs outside CI. Rows marked pending stand in signoff/pending with their reason.
 
 | Row | Limit | Typical | Worst over the corners run | From | Status |
 |---|---|---|---|---|---|
 | function_typ | at most 0.5 LSB, typ | 0.0622 LSB | | logic on kit cells, array extracted | met |
 | function | at most 0.5 LSB, every corner | 0.0622 LSB | 0.0759 LSB at slow_hot (0.0593 at slow, 0.0509 at fast) | logic on kit cells, array extracted | met |
-| inl | at most 1.0 LSB, 20 samples at four corners, array extracted | not walked at typ with the inl deck (the testmode walks' direct INL over the same 20 draws: 0.063 to 0.188 LSB) | 0.195 LSB at fast (20 samples), 0.180 LSB at slow_hot (20), 0.173 LSB at slow (4); 0.010 to 0.033 LSB without mismatch at the eight crossed corners; outside CI, `make linearity` runs of 2026-12-20 (doc/runs.md) | array extracted | pending |
+| inl | at most 1.0 LSB, 20 samples at four corners, array extracted | not walked at typ with the inl deck (the testmode walks' direct INL over their 20 samples: 0.063 to 0.188 LSB) | 0.195 LSB at fast (20 samples), 0.180 LSB at slow_hot (20), 0.173 LSB at slow (4); 0.010 to 0.033 LSB without mismatch at the eight crossed corners; outside CI, `make linearity` runs of 2026-12-20 (doc/runs.md) | array extracted | pending |
 | inl_stretch | at most 0.5 LSB (stretch) | as inl | as inl | as inl | stretch, gates nothing |
 | fullscale | 24.735 to 26.265 uA | 25.507 uA | 25.498 uA at slow, 25.513 uA at fast: at least 0.75 uA (2.9%) from each limit | array extracted | met |
 | compliance | at most 0.25 LSB, slow | | 0.0725 LSB at slow | array extracted | met |
 | settling | at most 500 ns, array extracted | 349.5 ns | 429.1 ns at slow_hot | array extracted | met |
-| power | at most 220 uW, typ | 125.36 uW | | logic on kit cells, array extracted | met |
+| power | at most 220 uW, typ | 125.42 uW | | logic on kit cells, array extracted | met |
 | testmode | at most 0.3 LSB, 20 samples at typ | 0.0184 LSB, worst of the row's 20 samples, outside CI (`make linearity` run of 2026-12-20, doc/runs.md) | | array extracted | pending |
 | model | at most 0.25 LSB, typ and slow | | | model not written | pending |
 | logic_bench | 0 failures | | | bench not written | pending |

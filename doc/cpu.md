@@ -2,26 +2,26 @@
 
 ## The runs in CI
 
-Each run's time inside one whole run of .ci/run on a clean clone (2026-12-20, tree e3ee660, 8 cores, empty HOME), from the run folder's first and last file. Every ngspice run has one thread and one core while no more than eight run at once, which held for all but the first minutes, so these times are close to each run's CPU time. The netlists are the schematic ones, with the unit array from its C-only extraction in every deck that includes brace_core.
+Each run's time inside one whole run of .ci/run on a clean clone (2026-12-20, tree af748fc, 8 cores, idle machine, empty HOME), from the run folder's first and last file. Every ngspice run has one thread and one core while no more than eight run at once, so these times are close to each run's CPU time, with eight runs sharing the memory for most of them. The netlists are the schematic ones, with the unit array from its C-only extraction in every deck that includes brace_core.
 
 | Bench | Circuit | Analysis | Runs in CI | Time a run |
 |---|---|---|---|---|
-| function | brace_top with the logic on kit cells | 22 us transient | 4 (one a corner) | 27.7 to 30.1 min (the slow run stopped at 0.39 us in that CI run; see below) |
-| power | brace_top with the logic on kit cells | 14 us transient, code alternating 0 and 255 | 1 (typ) | 18.7 min |
-| settling | brace_core and brace_load, kit buffers | 8 us transient: two steps, each held 3 us | 4 | 4.6 to 5.2 min |
-| alternating | brace_core and brace_load, kit buffers | 9 us transient: four periods at 2 MS/s and two 2 us holds | 1 (slow_hot) | 8.2 min |
-| latch | brace_clock, 19 latches and a 16-unit switch pair | 900 ns transient | 16 (4 supply pairs a corner) | 1.7 to 2.1 min |
-| fullscale | brace_core | transient: operating point in reset, release, 2.5 us | 4 | 0.4 to 0.6 min |
-| compliance | brace_core | transient: release and an output ramp up and down | 1 (slow) | 0.9 min |
+| function | brace_top with the logic on kit cells | 22 us transient | 4 (one a corner) | 21.1 to 23.3 min |
+| power | brace_top with the logic on kit cells | 14 us transient, code alternating 0 and 255 | 1 (typ) | 11.5 min |
+| settling | brace_core and brace_load, kit buffers | 8 us transient: two steps, each held 3 us | 4 | 4.9 to 5.3 min |
+| alternating | brace_core and brace_load, kit buffers | 9 us transient: four periods at 2 MS/s and two 2 us holds | 1 (slow_hot) | 7.4 min |
+| latch | brace_clock, 19 latches and a 16-unit switch pair | 900 ns transient | 16 (4 supply pairs a corner) | 1.5 to 2.5 min |
+| fullscale | brace_core | transient: operating point in reset, release, 2.5 us | 4 | 0.6 to 0.8 min |
+| compliance | brace_core | transient: release and an output ramp up and down | 1 (slow) | 1.0 min |
 
-The spec check took 1,810 s of that run, and the whole .ci/run 32.7 minutes of wall time (32 m 43 s), against the plan's 30 and the issue's 45 minutes. The four function runs, each on its own core, set the wall time; everything else adds up to about 100 core-minutes and fits beside them on the other four cores. The array's own sign-off (DRC, LVS, extraction, its rows and its fault) took under a minute, and the planted bias fault 50 s.
+The spec check took 1,413 s of that run, and the whole .ci/run 26.3 minutes of wall time (26 m 15 s), against the plan's 30 and the issue's 45 minutes; it ended SIGNOFF OPEN with exit 0. The four function runs, each on its own core, set the wall time; everything else adds up to about 75 core-minutes and fits beside them on the other four cores. The array's own sign-off (DRC, LVS, extraction, its rows and its fault) took under two minutes, and the planted bias fault 48 s.
 
-In that run the function bench stopped at slow with 'timestep too small' at IREF, 87 ns after the reset release, so its row could not be judged and CI failed. The bench now keeps the time step short for 200 ns after the release (doc/design_review.rst, row 2.11), and in the whole CI run on that tree (cddf0e1, 2026-12-20) all four function runs ended, with the same figures as before for every other row. That run shared the machine with the runs of doc/runs.md, so its times are not the ones above.
+Before this tree the function runs took 27.7 to 30.1 minutes (CI on tree e3ee660, 2026-12-20) and the power run 18.7 minutes, both at a truncation tolerance of 1. The function bench now runs at 3 and the power bench at ngspice's default of 7, with the same levels (doc/notes, sim-function-time).
 
 ### Against the plan's budgets
 
-- No single run over 25 minutes: missed by the function runs, 27.7 to 30.1 minutes. The first circuit's function run took 33.4 minutes; the fold-free latch took it to 25.2 minutes of CPU at typ in a run on an idle machine, and the latch's power-up capacitors (doc/notes, sequencing-gate-lag) and the extracted array put it back over. The item stands in signoff/pending.
-- Whole CI under 45 minutes: met, 32.7 minutes, and 34.4 minutes on tree f183381 with all four function runs ending (idle machine, 8 cores, 2026-12-20, SIGNOFF OPEN); the aim of 30 minutes is not met.
+- No single run over 25 minutes: met, the longest the function run at fast, 23.3 minutes. The issue's target for the function run, about 20 minutes, is near but not reached in CI: 21.1 to 23.3 minutes with eight runs on the machine, against 17.6 to 19.8 minutes for the same runs with five to seven (doc/notes, sim-function-time).
+- Whole CI under 45 minutes, aiming at 30: met, 26.3 minutes.
 
 ## One INL sample
 

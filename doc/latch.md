@@ -97,7 +97,7 @@ From a scratch transient of one latch at typ (VDD 3.3 V, VDDL 1.2 V) with a 16-u
 
 The 0.10 uA is the two clamp currents. A section that is off while CLK is low adds the 200 nA of M6, which flows from VDD through B, M3 and M4 into the SEL driver. The rest at 1 MS/s is switching: the gate charge, and M5 fighting M1 until B has risen. All 19 latches toggling every cycle would take about 24 uW. A similar scratch run of the first cut gave 1.37 uW a latch.
 
-The power row on brace_top (code alternating 0 and 255 at 1 MS/s) read 125.36 uW in the CI run of 2026-12-20 (tree e3ee660), against 120.05 uW before CGP and CGN, 117.03 uW for the first cut and a limit of 220 uW. Each of the 19 latches now swings 40 fF more on each gate, about 0.3 uW a latch with the code alternating at 1 MS/s.
+The power row on brace_top (code alternating 0 and 255 at 1 MS/s) read 125.36 uW in the CI run of 2026-12-20 (tree e3ee660; 125.42 uW in the CI run on tree af748fc, with the bench at ngspice's default truncation tolerance), against 120.05 uW before CGP and CGN, 117.03 uW for the first cut and a limit of 220 uW. Each of the 19 latches now swings 40 fF more on each gate, about 0.3 uW a latch with the code alternating at 1 MS/s.
 
 ## What the neighbours see
 

@@ -75,9 +75,9 @@ The inl and testmode benches walk the codes in time (doc/cpu.md says why), 10.4 
 | inl | slow | 4 of 20 | 0.17253 LSB (sample 6) | 0.1223 LSB | 0.1189 LSB | 0.0001 V |
 | testmode (rebuild error) | typ | 20 | 0.01841 LSB (sample 14) | 0.0132 LSB | 0.18766 LSB | 0.0003 V |
 
-Each sample's inl_max_lsb at fast, samples 1 to 20: 0.07502, 0.12622, 0.15391, 0.11551, 0.12732, 0.17853, 0.12267, 0.15828, 0.19368, 0.17859, 0.15113, 0.16487, 0.08809, 0.13016, 0.12874, 0.11089, 0.17365, 0.10841, 0.19499, 0.15652. At slow_hot: 0.05437, 0.10208, 0.13478, 0.10532, 0.08898, 0.14706, 0.10651, 0.09300, 0.15911, 0.15584, 0.10753, 0.12863, 0.07952, 0.10090, 0.07897, 0.09700, 0.13471, 0.10444, 0.17982, 0.13943. At slow, samples 1, 2, 5 and 6: 0.07238, 0.12147, 0.12273, 0.17253. The testmode rebuild errors at typ, samples 1 to 20: 0.01170, 0.01360, 0.01234, 0.01285, 0.01060, 0.00930, 0.01067, 0.01098, 0.01745, 0.01284, 0.01580, 0.01151, 0.01163, 0.01841, 0.01690, 0.01468, 0.01229, 0.01373, 0.01138, 0.01516. The testmode walk runs the 256 codes too, so its direct INL (0.06326 to 0.18766 LSB over the 20 samples) is the INL at typ of the same mismatch draws, from the testmode deck rather than the inl deck.
+Each sample's inl_max_lsb at fast, samples 1 to 20: 0.07502, 0.12622, 0.15391, 0.11551, 0.12732, 0.17853, 0.12267, 0.15828, 0.19368, 0.17859, 0.15113, 0.16487, 0.08809, 0.13016, 0.12874, 0.11089, 0.17365, 0.10841, 0.19499, 0.15652. At slow_hot: 0.05437, 0.10208, 0.13478, 0.10532, 0.08898, 0.14706, 0.10651, 0.09300, 0.15911, 0.15584, 0.10753, 0.12863, 0.07952, 0.10090, 0.07897, 0.09700, 0.13471, 0.10444, 0.17982, 0.13943. At slow, samples 1, 2, 5 and 6: 0.07238, 0.12147, 0.12273, 0.17253. The testmode rebuild errors at typ, samples 1 to 20: 0.01170, 0.01360, 0.01234, 0.01285, 0.01060, 0.00930, 0.01067, 0.01098, 0.01745, 0.01284, 0.01580, 0.01151, 0.01163, 0.01841, 0.01690, 0.01468, 0.01229, 0.01373, 0.01138, 0.01516. The testmode walk runs the 256 codes too, so its direct INL (0.06326 to 0.18766 LSB over the 20 samples) is an INL figure at typ for those 20 mismatch samples, from the testmode deck rather than the inl deck.
 
-Every finished walk met the inl row's 1.0 LSB and the stretch goal's 0.5 LSB, the worst at 0.195 LSB, and every testmode sample met its 0.3 LSB. The runs at fast, slow_hot and testmode repeat the earlier walks of samples 1 to 4 at fast to the last digit. Both rows stay in signoff/pending, because they do not run in CI, and the inl row has not been walked at slow and typ with all 20 samples.
+Every finished walk met the inl row's 1.0 LSB and the stretch goal's 0.5 LSB, the worst at 0.195 LSB, and every testmode sample met its 0.3 LSB. The run at fast repeats the earlier walks of its samples 1 to 4 (on tree cddf0e1) to the last digit. Both rows stay in signoff/pending, because they do not run in CI, and the inl row has not been walked at slow and typ with all 20 samples.
 
 The two walks that stopped at slow, and the crossed walk at sf_cold that stopped at 0.679 us as well (Crossed corners above), stopped 79 ns after the release, after the walk's corners every 2 ns for 60 ns had ended. The walk now keeps its corners for 200 ns after the release, as the function bench does (doc/notes, sim-walk-tolerance). With that walk, scratch copies of samples 3 and 4 at slow ran through and read 0.14931 and 0.11255 LSB, and samples 1 and 2 at slow (`signoff sim runs/brace-long.toml inl --corner slow --samples 2 -j 2` on the new walk) read 0.07240 and 0.12145 LSB against 0.07238 and 0.12147 LSB with the old one, so the longer corners leave the settled levels as they were.
 

@@ -14,13 +14,13 @@ Each run's time inside one whole run of .ci/run on a clean clone (2026-12-20, tr
 | fullscale | brace_core | transient: operating point in reset, release, 2.5 us | 4 | 0.6 to 0.8 min |
 | compliance | brace_core | transient: release and an output ramp up and down | 1 (slow) | 1.0 min |
 
-The spec check took 1,413 s of that run, and the whole .ci/run 26.3 minutes of wall time (26 m 15 s), against the plan's 30 and the issue's 45 minutes; it ended SIGNOFF OPEN with exit 0. The four function runs, each on its own core, set the wall time; everything else adds up to about 75 core-minutes and fits beside them on the other four cores. The array's own sign-off (DRC, LVS, extraction, its rows and its fault) took under two minutes, and the planted bias fault 48 s.
+The spec check took 1,413 s of that run, and the whole .ci/run 26.3 minutes of wall time (26 m 15 s), against the plan's 45 minutes, aiming at 30; it ended SIGNOFF OPEN with exit 0. The four function runs, each on its own core, set the wall time; everything else adds up to about 75 core-minutes and fits beside them on the other four cores. The array's own sign-off (DRC, LVS, extraction, its rows and its fault) took under two minutes, and the planted bias fault 48 s.
 
 Before this tree the function runs took 27.7 to 30.1 minutes (CI on tree e3ee660, 2026-12-20) and the power run 18.7 minutes, both at a truncation tolerance of 1. The function bench now runs at 3 and the power bench at ngspice's default of 7, with the same levels (doc/notes, sim-function-time).
 
 ### Against the plan's budgets
 
-- No single run over 25 minutes: met, the longest the function run at fast, 23.3 minutes. The issue's target for the function run, about 20 minutes, is near but not reached in CI: 21.1 to 23.3 minutes with eight runs on the machine, against 17.6 to 19.8 minutes for the same runs with five to seven (doc/notes, sim-function-time).
+- No single run over 25 minutes: met, the longest the function run at fast, 23.3 minutes. The plan's budget of about 20 core-minutes for each function run is near but not reached in CI: 21.1 to 23.3 minutes with eight runs on the machine, against 17.6 to 19.8 minutes for the same runs with five to seven (doc/notes, sim-function-time).
 - Whole CI under 45 minutes, aiming at 30: met, 26.3 minutes.
 
 ## One INL sample

@@ -1,6 +1,6 @@
 # The function run's time
 
-The function run (brace_top with the logic on kit cells, 22 us) took 27.7 to 30.1 minutes a corner in CI, over the plan's 25 minutes for any one run and the issue's target of about 20.
+The function run (brace_top with the logic on kit cells, 22 us) took 27.7 to 30.1 minutes a corner in CI, over the plan's 25 minutes for any one run and its budget of about 20 for each function run.
 
 ## Where the time went
 
@@ -30,6 +30,6 @@ Whole runs (22 us):
 
 ## Fix
 
-The function bench sets trtol=3 and the power bench keeps ngspice's default. The function run at typ on the committed deck (`signoff sim signoff/brace.toml function --corner typ`, 2026-12-20, five other runs on the machine) read 0.0622 LSB in 19.8 minutes, and the power run at the default tolerance took 10.7 minutes against 18.7 at trtol=1. Both keep the PWL corners through the release, which now sit in benches/top_drive.inc beside the release itself. The benches still run the same codes, test states, edges and logic on transistors; what changed is how finely the edges are integrated, and the settled levels that the function row reads did not move.
+The function bench sets trtol=3 and the power bench keeps ngspice's default. The function run at typ on the committed deck (`signoff sim signoff/brace.toml function --corner typ`, 2026-12-20, five other runs on the machine) read 0.0622 LSB in 19.8 minutes, and the power run at the default tolerance took 10.7 minutes against 18.7 at trtol=1. Both keep the PWL corners through the release, which benches/top_drive.inc includes beside the release itself from benches/release_steps.inc, written by the same generator and constants as the walks' corners. The benches still run the same codes, test states, edges and logic on transistors; what changed is how finely the edges are integrated, and the settled levels that the function row reads did not move.
 
 This is the same kind of per-deck setting as the others (doc/notes, sim-walk-tolerance): each stop happened at one tolerance and not at the next, at a different instant, with nothing in the circuit changed between them, and the ones at a code change came where IREF itself moved by under 0.5 uV. Its cause has not been found. The settings hold for the netlists they were run on; a change to the circuit or to the order of a deck's elements can bring such a stop back, and the CI run then fails rather than passing a row it could not judge.

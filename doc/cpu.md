@@ -23,6 +23,8 @@ Before this tree the function runs took 27.7 to 30.1 minutes (CI on tree e3ee660
 - No single run over 25 minutes: met, the longest the function run at fast, 23.3 minutes. The plan's budget of about 20 core-minutes for each function run is near but not reached in CI: 21.1 to 23.3 minutes with eight runs on the machine, against 17.6 to 19.8 minutes for the same runs with five to seven (doc/notes, sim-function-time).
 - Whole CI under 45 minutes, aiming at 30: met, 26.3 minutes.
 
+A second whole run of .ci/run on a clean clone of tree c2335aa (2026-12-20, idle machine, 8 cores; the decks simulate the same netlists, with the release corners now written by the generator) gave the same figures for every row, SIGNOFF PASS for the array and SIGNOFF OPEN for the macro, in 22.8 minutes of wall time (spec check 1,218 s), with the function runs at 17.8 to 20.2 minutes and power at 10.3 minutes. The two runs differ only in how busy the machine's memory was, so a function run in CI takes about 18 to 23 minutes.
+
 ## One INL sample
 
 The plan asks for one INL sample in 60 s or less on one core, as one .dc sweep of a decoded code source with CLK low, 80 s at most. That is out of reach after three recorded attempts (doc/notes, sim-dc-sweep-attempts, and doc/design_review.rst, row 2.10): even with the fold-free latch, a DC sweep of the core falls back to gmin stepping at most section flips, most of the 520 Newton iterations a flip go to the latch's 50 nA clamp nodes, and the restarts come back with the dump flag set.

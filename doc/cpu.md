@@ -20,10 +20,10 @@ Before this tree the function runs took 27.7 to 30.1 minutes (CI on tree e3ee660
 
 ### Against the plan's budgets
 
-- No single run over 25 minutes: met, the longest the function run at fast, 23.3 minutes. The plan's budget of about 20 core-minutes for each function run is near but not reached in CI: 21.1 to 23.3 minutes with eight runs on the machine, against 17.6 to 19.8 minutes for the same runs with five to seven (doc/notes, sim-function-time).
+- No single run over 25 minutes: met, the longest the function run at fast, 23.3 minutes. The plan's budget of about 20 core-minutes for each function run: 21.1 to 23.3 minutes in that CI run, 17.8 to 20.2 minutes in the second CI run below, and 17.6 to 19.8 minutes for the same runs with five to seven runs on the machine (doc/notes, sim-function-time).
 - Whole CI under 45 minutes, aiming at 30: met, 26.3 minutes.
 
-A second whole run of .ci/run on a clean clone of tree c2335aa (2026-12-20, idle machine, 8 cores; the decks simulate the same netlists, with the release corners now written by the generator) gave the same figures for every row, SIGNOFF PASS for the array and SIGNOFF OPEN for the macro, in 22.8 minutes of wall time (spec check 1,218 s), with the function runs at 17.8 to 20.2 minutes and power at 10.3 minutes. The two runs differ only in how busy the machine's memory was, so a function run in CI takes about 18 to 23 minutes.
+A second whole run of .ci/run on a clean clone of tree c2335aa (2026-12-20, idle machine, 8 cores; the decks simulate the same netlists, with the release corners now written by the generator) gave the same figures for every row, SIGNOFF PASS for the array and SIGNOFF OPEN for the macro, in 22.8 minutes of wall time (spec check 1,218 s), with the function runs at 17.8 to 20.2 minutes and power at 10.3 minutes. Both runs had the machine to themselves and the same netlists; what made the first one slower was not looked into. A function run in CI took 17.8 to 23.3 minutes over the two.
 
 ## One INL sample
 

@@ -10,7 +10,7 @@ LEAVES := brace_unit brace_switch brace_clock brace_latch brace_bias brace_load
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 GENERATED := xschem/brace_unit.sch xschem/brace_switch.sch spice/brace_array.spice \
 	benches/function_stimulus.inc benches/power_stimulus.inc benches/static_decoder.inc \
-	benches/inl_walk.inc benches/testmode_walk.inc benches/release_steps.inc
+	benches/inl_walk.inc benches/testmode_walk.inc benches/release_steps.inc benches/model_drive.inc
 
 .PHONY: all views netlists generated test signoff check sequencing crossed alternating-long linearity clean
 
@@ -32,7 +32,7 @@ spice/brace_array.spice: brace/array.py
 	$(PYTHON) -m brace.array
 
 benches/function_stimulus.inc benches/power_stimulus.inc benches/static_decoder.inc benches/inl_walk.inc \
-  benches/testmode_walk.inc benches/release_steps.inc &: benches/stimulus.py
+  benches/testmode_walk.inc benches/release_steps.inc benches/model_drive.inc &: benches/stimulus.py
 	$(PYTHON) benches/stimulus.py
 
 # xschem needs a .xschem folder in HOME, and memory undo so parallel runs don't collide

@@ -49,8 +49,11 @@ VMETER IOUT 0 PWL(0 -0.1 1.5u -0.1 4.3u 1.3 7.1u -0.1)
 .option trtol=1 xmu=0.4
 
 .control
-save i(vmeter) v(xdut.dump) v(vdd)
+save i(vmeter) v(xdut.dump) v(vdd) v(iout)
 tran 1n 7.1u 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata compliance.txt i(vmeter) v(iout) v(xdut.dump)
 let reached = time[length(time) - 1]
 if reached > 7.099e-6
   let iout = i(vmeter)

@@ -257,6 +257,49 @@ def model_line(corner, mismatch=False):
     return f".lib {pdk_models() / 'models' / 'cornerMOShv.lib'} {section}"
 
 
+# Monte Carlo of one unit on the kit
+
+MC_UNITS = 200
+MC_SEED = 20261219
+
+
+def unit_subcircuit():
+    """The netlisted brace_unit as a subcircuit, made from its schematic by make."""
+    subprocess.run(["make", "-s", "build/xschem/brace_unit.spice"], cwd=ROOT, check=True)
+    text = (ROOT / "build" / "xschem" / "brace_unit.spice").read_text()
+    lines = [line for line in text.splitlines() if line.strip().lower() != ".end"]
+    lines = [("." + line[3:]) if line.startswith("**.subckt") or line.startswith("**.ends") else line for line in lines]
+    if not any(line.startswith(".subckt brace_unit") for line in lines):
+        raise RuntimeError("build/xschem/brace_unit.spice holds no brace_unit subcircuit")
+    return "\n".join(lines)
+
+
+def unit_monte_carlo(folder, corner_name="fast", units=MC_UNITS, seed=MC_SEED):
+    """Currents of `units` separate brace_unit instances, each with its own mismatch draw, biased
+    from the tool's operating point at one corner; and the tool's sigma(I)/I there."""
+    design = size()
+    corner = CORNER[corner_name]
+    figures = design.figures[corner.name]
+    lines = [
+        f"* {units} brace_unit instances, each with its own mismatch draw, {corner.name}",
+        f".option seed={seed}",
+        model_line(corner, mismatch=True),
+        f".lib {pdk_models() / 'models' / 'cornerCAP.lib'} cap_typ",
+        f".temp {corner.temp}",
+        unit_subcircuit(),
+        f"vdd vdd 0 {VDD_MIN}",
+        f"vbp vbp 0 {VDD_MIN - figures.source.vsg:.6f}",
+        f"vbc vbc 0 {figures.node_x - figures.cascode.vsg:.6f}",
+        f"vd d 0 {figures.node_s:.6f}",
+    ]
+    for k in range(units):
+        lines += [f"xu{k} vdd vbp vbc n{k} brace_unit", f"vs{k} n{k} d 0", f".save i(vs{k})"]
+    lines += [".control", "set filetype=ascii", "op", "write mc.raw", ".endc", ".end"]
+    run_ngspice("\n".join(lines) + "\n", folder, "mc")
+    raw = read_raw(Path(folder) / "mc.raw")
+    return np.array([raw[f"i(vs{k})"][0] for k in range(units)]), figures.sigma_current
+
+
 def junctions(w, source_shared, drain_shared):
     def side(shared):
         if shared:

@@ -46,7 +46,7 @@ The plan was reviewed before design by working concrete failing cases through it
      - Test mode never runs on transistors.
      - serious
      - The function bench enters test mode with CODE[4:0] = 1, 16, 19 and 25 and leaves it, on brace_top with the logic on transistors.
-     - function rows; the logic's Icarus bench checks every test state on the RTL and on the kit-cell netlist.
+     - function rows; the logic_bench row checks every test state on the RTL and on the kit-cell netlist, with the model's output.
    * - 8
      - CI time: brace_top with the logic on transistors, and faults aimed at long rows, overrun 30 minutes.
      - serious

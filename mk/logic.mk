@@ -5,7 +5,7 @@ LOGIC_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
 LOGIC_LIBERTY := $(LOGIC_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 LOGIC_RTL := rtl/brace_logic.sv
 
-.PHONY: logic logic-test logic-clean
+.PHONY: logic logic-test logic-bench logic-clean
 
 logic: $(LOGIC_DIR)/brace_logic.spice $(LOGIC_DIR)/brace_logic.v
 
@@ -20,6 +20,10 @@ $(LOGIC_DIR)/brace_logic.spice: $(LOGIC_DIR)/brace_logic.json synth/json_to_spic
 
 logic-test: logic
 	$(PYTHON) -m pytest -q tests/test_logic.py
+
+# the sign-off bench by hand, RTL and netlist around the model, in $(BUILD)/logic-bench
+logic-bench: logic
+	$(PYTHON) benches/logic_bench.py
 
 logic-clean:
 	rm -rf $(LOGIC_DIR)

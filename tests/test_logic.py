@@ -1,25 +1,18 @@
-"""brace_logic in Icarus (RTL and kit-cell netlist) and its SPICE netlist against the kit."""
+"""brace_logic: the logic bench against planted slips, and the synthesised netlist against the kit."""
 
 import importlib.util
 import json
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "brace_logic.sv"
-BENCH = ROOT / "tests" / "cases" / "logic_tb.sv"
 BUILD = ROOT / "build" / "logic"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
-CELL_MODELS = [KIT / "verilog" / "sg13g2_stdcell.v", KIT / "verilog" / "sg13g2_udp.v"]
 CELL_SPICE = KIT / "spice" / "sg13g2_stdcell.spice"
-
-# the testbench checks SEL twice a clock period; fewer checks means it stopped early
-BENCH_CHECKS = 1134
 
 PORTS = (["VDDL", "VSS", "CLK", "RST_N", "TEST_EN"]
          + [f"CODE{i}" for i in range(7, -1, -1)]
@@ -32,56 +25,15 @@ def need_file(path):
     return path
 
 
-def need_tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
-
-
-def run_bench(sources, work):
-    binary = work / "bench.vvp"
-    compiled = subprocess.run(
-        [need_tool("iverilog"), "-g2012", "-o", str(binary), str(BENCH)] + [str(s) for s in sources],
-        capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    ran = subprocess.run([need_tool("vvp"), "-n", str(binary)], capture_output=True, text=True, timeout=300)
-    assert ran.returncode == 0, ran.stdout + ran.stderr
-
-    figures = dict(re.findall(r"^(checks|failures|reset_unknown_outputs) = (\d+)$", ran.stdout, re.M))
-    assert set(figures) == {"checks", "failures", "reset_unknown_outputs"}, ran.stdout[-2000:]
-    return {name: int(value) for name, value in figures.items()}, ran.stdout
-
-
-def gate_sources():
-    # Icarus 12 leaves the delayed clock and data of the kit's flip-flops undriven.
-    version = subprocess.run([need_tool("iverilog"), "-V"], capture_output=True, text=True).stdout
-    major = re.search(r"version (\d+)", version)
-    if major is None or int(major.group(1)) < 13:
-        pytest.fail(f"the kit's cell models need Icarus 13 or newer, found: {version.splitlines()[:1]}")
-    return [need_file(BUILD / "brace_logic.v")] + [need_file(path) for path in CELL_MODELS]
-
-
-def load_converter():
-    spec = importlib.util.spec_from_file_location("json_to_spice", ROOT / "synth" / "json_to_spice.py")
+def load_script(path):
+    spec = importlib.util.spec_from_file_location(path.stem, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
-# Icarus benches
-
-def test_rtl_bench(tmp_path):
-    figures, log = run_bench([RTL], tmp_path)
-    assert figures == {"checks": BENCH_CHECKS, "failures": 0, "reset_unknown_outputs": 0}, log
-
-
-def test_netlist_bench(tmp_path):
-    figures, log = run_bench(gate_sources(), tmp_path)
-    assert figures == {"checks": BENCH_CHECKS, "failures": 0, "reset_unknown_outputs": 0}, log
-
-
-# Each planted slip must fail the bench, or the bench proves nothing.
+# The logic bench itself is judged by sign-off. Each slip planted here must fail it, or the bench
+# proves nothing.
 SLIPS = {
     "section register on the rising edge": (
         "always_ff @(negedge CLK or negedge RST_N)", "always_ff @(posedge CLK or negedge RST_N)"),
@@ -100,8 +52,33 @@ def test_bench_catches_slip(slip, tmp_path):
     assert original in text, f"the RTL no longer contains {original!r}"
     broken = tmp_path / "brace_logic.sv"
     broken.write_text(text.replace(original, changed, 1))
-    figures, _ = run_bench([broken], tmp_path)
-    assert figures["failures"] + figures["reset_unknown_outputs"] > 0
+    bench = load_script(ROOT / "benches" / "logic_bench.py")
+    counts = bench.run("slip", [broken], tmp_path)
+    assert counts["checks"] == bench.CHECKS
+    assert counts["failures"] + counts["reset_unknown_outputs"] > 0
+
+
+# A bench that cannot run, or stops before its last check, must fail the command.
+
+def test_bench_fails_without_netlist(tmp_path, monkeypatch, capsys):
+    bench = load_script(ROOT / "benches" / "logic_bench.py")
+    monkeypatch.setattr(bench, "NETLIST", tmp_path / "brace_logic.v")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="make logic"):
+        bench.main()
+    assert "=" not in capsys.readouterr().out
+
+
+def test_bench_fails_on_a_missing_count(tmp_path, monkeypatch):
+    bench = load_script(ROOT / "benches" / "logic_bench.py")
+    stub = tmp_path / "stub.sv"
+    stub.write_text('module logic_bench;\n  initial begin\n    $display("checks = 1");\n'
+                    '    $display("failures = 0");\n  end\nendmodule\n')
+    monkeypatch.setattr(bench, "BENCH", stub)
+    monkeypatch.setattr(bench, "MODEL", [])
+    monkeypatch.setattr(bench, "MODEL_TOP", [])
+    with pytest.raises(bench.BenchError, match="0 lines of reset_unknown_outputs"):
+        bench.run("stub", [], tmp_path)
 
 
 # synthesised netlist
@@ -186,7 +163,7 @@ def test_every_section_has_the_same_decode_depth():
 # converter
 
 def test_converter_rejects_constants_and_foreign_cells():
-    converter = load_converter()
+    converter = load_script(ROOT / "synth" / "json_to_spice.py")
     pins = {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"]}
     ports = {"CLK": [2], "RST_N": [3], "TEST_EN": [4], "CODE": list(range(5, 13)), "SEL": list(range(13, 32))}
     module = {

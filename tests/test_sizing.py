@@ -2,7 +2,6 @@
 
 import math
 import re
-import subprocess
 from dataclasses import replace
 from pathlib import Path
 
@@ -191,46 +190,14 @@ def test_read_raw_rejects_a_file_without_values(tmp_path):
 
 # Monte Carlo of one unit on the kit
 
-MC_UNITS = 200
-MC_SEED = 20261219
-
-
-def unit_subcircuit():
-    subprocess.run(["make", "-s", "build/xschem/brace_unit.spice"], cwd=sizing.ROOT, check=True)
-    text = (sizing.ROOT / "build" / "xschem" / "brace_unit.spice").read_text()
-    lines = [re.sub(r"^\*\*\.(subckt|ends)", r".\1", line) for line in text.splitlines()]
-    assert any(line.startswith(".subckt brace_unit") for line in lines)
-    return "\n".join(line for line in lines if line.strip().lower() != ".end")
-
-
 def test_monte_carlo_sigma_agrees_with_the_tool(tmp_path):
-    design = sizing.size()
-    corner = sizing.CORNER["fast"]
-    figures = design.figures[corner.name]
-    lines = [
-        f"* {MC_UNITS} brace_unit instances, each with its own mismatch draw, {corner.name}",
-        f".option seed={MC_SEED}",
-        sizing.model_line(corner, mismatch=True),
-        f".lib {sizing.pdk_models() / 'models' / 'cornerCAP.lib'} cap_typ",
-        f".temp {corner.temp}",
-        unit_subcircuit(),
-        f"vdd vdd 0 {sizing.VDD_MIN}",
-        f"vbp vbp 0 {sizing.VDD_MIN - figures.source.vsg:.6f}",
-        f"vbc vbc 0 {figures.node_x - figures.cascode.vsg:.6f}",
-        f"vd d 0 {figures.node_s:.6f}",
-    ]
-    for k in range(MC_UNITS):
-        lines += [f"xu{k} vdd vbp vbc n{k} brace_unit", f"vs{k} n{k} d 0", f".save i(vs{k})"]
-    lines += [".control", "set filetype=ascii", "op", "write mc.raw", ".endc", ".end"]
-    sizing.run_ngspice("\n".join(lines) + "\n", tmp_path, "mc")
-    raw = sizing.read_raw(tmp_path / "mc.raw")
-    currents = np.array([raw[f"i(vs{k})"][0] for k in range(MC_UNITS)])
-
+    currents, sigma_current = sizing.unit_monte_carlo(tmp_path)
+    assert currents.size == sizing.MC_UNITS
     assert currents.mean() == pytest.approx(sizing.UNIT_CURRENT, rel=0.01)
     measured = currents.std(ddof=1) / currents.mean()
 
     # 99.7 % interval of a sample sigma from 200 draws: about 0.85 to 1.16 of the true one
-    dof = MC_UNITS - 1
+    dof = sizing.MC_UNITS - 1
     low, high = (math.sqrt(chi2.ppf(p, dof) / dof) for p in (0.0015, 0.9985))
-    assert low * figures.sigma_current <= measured <= high * figures.sigma_current, (
-        f"Monte Carlo {measured:.3%} against the tool's {figures.sigma_current:.3%}")
+    assert low * sigma_current <= measured <= high * sigma_current, (
+        f"Monte Carlo {measured:.3%} against the tool's {sigma_current:.3%}")

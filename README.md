@@ -35,7 +35,7 @@ In test mode CODE[4:0] = 0 turns every source off, 1 to 15 turn on U1 to U15 alo
 
 ## Results
 
-Figures from the whole run of .ci/run on a clean clone of tree af748fc (2026-12-20, `signoff run signoff/brace.toml`, SIGNOFF OPEN, 26.3 minutes of wall time); every row but power read the same as in the run on tree cddf0e1, before the function and power benches' truncation tolerance changed (doc/cpu.md). Every deck that includes brace_core simulates the unit array from the C-only extraction of its drawn layout (doc/array.md); the other blocks are schematic netlists. The model is not written. doc/cpu.md gives each run's time, and doc/runs.md the runs outside CI. Rows marked pending stand in signoff/pending with their reason.
+Figures from the whole run of .ci/run on a clean clone of tree af748fc (2026-12-20, `signoff run signoff/brace.toml`, SIGNOFF OPEN, 26.3 minutes of wall time); every row but power read the same as in the run on tree cddf0e1, before the function and power benches' truncation tolerance changed (doc/cpu.md). Every deck that includes brace_core simulates the unit array from the C-only extraction of its drawn layout (doc/array.md); the other blocks are schematic netlists. The model, logic and flow rows were added after that run, and their figures name the runs that made them. doc/cpu.md gives each run's time, and doc/runs.md the runs outside CI. Rows marked pending stand in signoff/pending with their reason.
 
 | Row | Limit | Typical | Worst over the corners run | From | Status |
 |---|---|---|---|---|---|
@@ -48,18 +48,27 @@ Figures from the whole run of .ci/run on a clean clone of tree af748fc (2026-12-
 | settling | at most 500 ns, array extracted | 349.5 ns | 429.1 ns at slow_hot | array extracted | met |
 | power | at most 220 uW, typ | 125.42 uW | | logic on kit cells, array extracted | met |
 | testmode | at most 0.3 LSB, 20 samples at typ | 0.0184 LSB, worst of the row's 20 samples, outside CI (`make linearity` run of 2026-12-20, doc/runs.md) | | array extracted | pending |
-| model | at most 0.25 LSB, typ and slow | | | model not written | pending |
-| logic_bench | 0 failures | | | bench not written | pending |
-| logic_reset | 0 unknown outputs | | | test not written | pending |
-| flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 ns | | | flow not run | pending |
+| model | at most 0.25 LSB, typ and slow | 0.06275 LSB (code 183) | 0.02140 LSB at slow (code 111) | model against the transistors' walk, array extracted; `signoff sim` of the model bench, 2026-12-21 (doc/model.md) | met |
+| logic_bench | 0 failures | 0, over 1701 checks each on the RTL and on the kit-cell netlist | | logic in Icarus around the model; `signoff sim` of the logic bench, 2026-12-21 (doc/logic.md) | met |
+| logic_reset | 0 unknown outputs | 0 on the RTL and on the kit-cell netlist | | as logic_bench | met |
+| flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 ns | 0 violations; setup slack 1.061 ns, hold slack 0.238 ns, worst of the slow and fast Liberty corners | | stock OpenROAD flow; `make flow`, 2026-12-21 (doc/flow.md) | met |
 | latch_delay (project row) | at most 20 ns, VDD 3.0 and 3.6 V with VDDL 1.08 and 1.32 V | 6.17 to 8.23 ns | 12.25 ns at slow_hot, VDD 3.0 V, VDDL 1.08 V | schematic | met |
 | alternating_settle (project row) | at most 500 ns, code alternating 0 and 255 at 2 MS/s, slow_hot | | 429.1 ns at slow_hot | array extracted | met |
 
 The settling bench also prints each step's glitch against its direction (3.2 to 6.6 LSB over the four corners), the largest VBP and VSWL excursions (1.5 to 2.2 mV and 58.7 to 73.5 mV) and IOUT's Cpar (105.6 to 123.2 fF). The power-sequencing runs kept VOUT at or under 0.323 LSB before the first code at every corner, with VDD ramps of 10 us and 1 ms and with CLK stopped high (doc/runs.md).
 
+## Release
+
+`signoff run signoff/brace.toml --release` signs a release only with nothing open. Two rows of the specification are still open, so no release can be cut yet. Both have benches and met figures, but only outside CI, and neither carries the three recorded attempts that let a row stand at a release:
+
+| Row | Limit | Best figure, outside CI | Why it is open |
+|---|---|---|---|
+| inl | at most 1.0 LSB, 20 samples at four corners | 0.195 LSB (20 samples at fast), 0.180 LSB (20 at slow_hot), 0.173 LSB (4 at slow); typ not walked with the inl deck (`make linearity`, 2026-12-20) | the walk takes 10 to 17 minutes a sample, about 17 core-hours for the row |
+| testmode | at most 0.3 LSB, 20 samples at typ | 0.0184 LSB (`make linearity`, 2026-12-20) | as inl |
+
 ## Building and checking
 
-The project needs the tools of this machine: ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang, Icarus Verilog 13, and the project's sign-off command `signoff`. Python 3.11 needs numpy, scipy, pytest and matplotlib. The PDK is expected under $PDK_ROOT (default /opt/pdk).
+The project needs the tools of this machine: ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang, Icarus Verilog 13, OpenROAD-flow-scripts in $FLOW_HOME (default /opt/orfs/flow) with OpenROAD, and the project's sign-off command `signoff`. Python 3.11 needs numpy, scipy, pytest and matplotlib. The PDK is expected under $PDK_ROOT (default /opt/pdk).
 
 | Command | What it does |
 |---|---|
@@ -70,6 +79,10 @@ The project needs the tools of this machine: ngspice 45 with the kit's OSDI mode
 | `make crossed` | each block's shortest bench once at the crossed corners of runs/brace-crossed.toml |
 | `make sequencing` | power sequencing at every corner, with VDD ramps of 10 us and 1 ms, VDD last with CLK stopped high, and four mismatch samples |
 | `make alternating-long` | ten periods of the 2 MS/s alternating run at every corner |
+| `make model-yield` | the model's INL yield over 2,000 mismatch draws at fast, with the unit's sigma from its Monte Carlo on the kit (doc/model.md) |
+| `make flow` | brace_logic through the kit's stock OpenROAD flow into build/flow, with its route violations and worst slacks (doc/flow.md) |
+| `make logic-bench` | the logic's bench around the model, on the RTL and on the kit-cell netlist (doc/logic.md) |
+| `make plots` | redraws the datasheet's plots in doc/plots from their run folders (mk/datasheet.mk) |
 
 Sign-off is `signoff run signoff/brace_array.toml` (the drawn array on its own) and `signoff run signoff/brace.toml` (the whole macro). The last line of each is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, which CI prints first. Runs too long for CI are configured in runs/ and recorded in doc/runs.md.
 
@@ -81,9 +94,11 @@ Sign-off is `signoff run signoff/brace_array.toml` (the drawn array on its own) 
 | spice/ | brace_array (generated by brace/array.py), brace_core and brace_top |
 | layout/ | the array's Magic Tcl script, its weights bench, and the scripts for its picture and section-line capacitance |
 | rtl/, synth/ | brace_logic in SystemVerilog, its Yosys script and the converter to a SPICE netlist of kit cells |
-| brace/ | the sizing tool and the measurements (INL, settling, test-mode rebuild) |
-| benches/ | one ngspice deck a figure, and the post scripts that read their tables |
+| model/ | the real-number model of brace_top in SystemVerilog |
+| flow/ | the stock OpenROAD flow's design configuration, SDC and hooks, and the script that runs it |
+| brace/ | the sizing tool, the measurements (INL, settling, test-mode rebuild) and the model's parameter extraction |
+| benches/ | one ngspice deck a figure, the post scripts that read their tables, and the command benches of the model and the logic |
 | signoff/ | the locked limits (a copy), the macro's configuration, the array's own configuration, and the pending list |
 | runs/ | the configurations of the runs too long for CI, and of the crossed corners |
-| doc/ | block descriptions, the array layout and its picture, the review table, CPU times, recorded runs, and notes on each design failure |
+| doc/ | the datasheet and its plots (doc/plots), block descriptions, the array layout and its picture, the review table, CPU times, recorded runs, and notes on each design failure |
 | tests/ | pytest cases, their inputs (tests/cases) and the planted faults (tests/faults) |

@@ -14,6 +14,14 @@ Each run's time inside one whole run of .ci/run on a clean clone (2026-12-20, tr
 | fullscale | brace_core | transient: operating point in reset, release, 2.5 us | 4 | 0.6 to 0.8 min |
 | compliance | brace_core | transient: release and an output ramp up and down | 1 (slow) | 1.0 min |
 
+The model, logic and flow benches were added after those two runs. Their times outside CI (2026-12-21, `signoff sim` and make, with up to five other simulations on the machine) were:
+
+| Bench | Circuit | Analysis | Runs in CI | Time a run |
+|---|---|---|---|---|
+| model | brace_core with IOUT held, brace_load, then brace_core and brace_load | 13.3 us section transient, load DC and AC, the inl walk of 256 codes, the model in Icarus | 2 (typ, slow) | about 18 min at typ: 6 min section run, 11 min walk, under 1 min for the rest |
+| logic | brace_logic RTL and kit-cell netlist around the model, Icarus | 567 us of bench time, twice | 1 | about 10 s |
+| flow | brace_logic through the stock OpenROAD flow | synthesis to routing on 2 threads, then timing at slow and fast | 1 | 1.5 to 1.8 min |
+
 The spec check took 1,413 s of that run, and the whole .ci/run 26.3 minutes of wall time (26 m 15 s), against the plan's 45 minutes, aiming at 30; it ended SIGNOFF OPEN with exit 0. The four function runs, each on its own core, set the wall time; everything else adds up to about 75 core-minutes and fits beside them on the other four cores. The array's own sign-off (DRC, LVS, extraction, its rows and its fault) took under two minutes, and the planted bias fault 48 s.
 
 Before this tree the function runs took 27.7 to 30.1 minutes (CI on tree e3ee660, 2026-12-20) and the power run 18.7 minutes, both at a truncation tolerance of 1. The function bench now runs at 3 and the power bench at ngspice's default of 7, with the same levels (doc/notes, sim-function-time).

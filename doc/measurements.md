@@ -15,6 +15,10 @@ The benches' post scripts, the tests and the datasheet take INL, settling time a
 | `brace.testmode.rebuild_inl(readings)` | `Linearity` of the rebuilt levels |
 | `brace.testmode.rebuild_error_lsb(readings, levels)` | largest abs(INL difference) against a direct sweep, in LSB |
 | `brace.readings.read_wrdata(path, *names)` | dict of float arrays, one per column |
+| `brace.model.fit_load(current, vout)` | r_load, r_linear and r_square of R(V) = r_load (1 + r_linear V + r_square V^2) |
+| `brace.model.output_conductance(levels, currents)` | minus the slope of the least-squares line of full-scale current against the held IOUT level |
+| `brace.model.transfer_error(model, transistor)` | largest abs(model - transistor) over the 256 codes in LSB of the transistors' endpoint line, and its code |
+| `brace.model.read_transfer(path)` | the model's 256 levels from 'code vout' lines |
 
 ## Linearity
 
@@ -29,6 +33,10 @@ The glitch of a step is how far the output first goes the wrong way, beyond the 
 ## Test-mode rebuild
 
 The readings are, in order, every source off, U1 to U15 alone and B0 to B3 alone, which are test-mode codes 0 to 19. Each source's step is its reading less the all-off reading, and code k is rebuilt as the all-off reading plus the steps of U1 to U(k >> 4) and of the binary sections set in k & 15. The rebuilt transfer and the direct sweep each get their own endpoint fit, and the figure is the largest difference between the two INL curves.
+
+## Model against transistors
+
+The model bench compares two transfers level by level, with no fit between them, so a gain error counts in full. The LSB is the transistors' own, (level 255 - level 0) / 255. A model 0.1 LSB high at one code and 0.3 LSB low at another gives 0.3 LSB at the second code, in whichever order they come. The load fit leaves out the zero-current point, where V/I is undefined, and refuses a negative resistance, which comes from a sign slip.
 
 ## wrdata tables
 

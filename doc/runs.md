@@ -1,6 +1,6 @@
 # Runs outside CI
 
-These runs are too long for CI. Their configurations are runs/brace-long.toml, which includes signoff/brace.toml and adds the benches below, and runs/brace-crossed.toml, which adds the crossed corners. Every figure here is from `signoff sim` on 2026-12-20, on the netlists that `make views` builds from tree cddf0e1 (the INL section names its own tree, with the same circuits), with the unit array from its C-only extraction wherever a deck includes brace_core. The runs shared a loaded machine; the INL section gives its walks' times with the load they ran under, and doc/cpu.md the CPU times.
+These runs are too long for CI. Their configurations are runs/brace-long.toml, which includes signoff/brace.toml and adds the benches below, and runs/brace-crossed.toml, which adds the crossed corners. Every figure here is from `signoff sim` on 2026-12-20, on the netlists that `make views` builds from tree cddf0e1 (the INL and model sections name their own tree and date, with the same circuits), with the unit array from its C-only extraction wherever a deck includes brace_core. The runs shared a loaded machine; the INL section gives its walks' times with the load they ran under, and doc/cpu.md the CPU times.
 
 ## Power sequencing (make sequencing)
 
@@ -82,3 +82,8 @@ Every finished walk met the inl row's 1.0 LSB and the stretch goal's 0.5 LSB, th
 The two walks that stopped at slow, and the crossed walk at sf_cold that stopped at 0.679 us as well (Crossed corners above), stopped 79 ns after the release, after the walk's corners every 2 ns for 60 ns had ended. The walk now keeps its corners for 200 ns after the release, as the function bench does (doc/notes, sim-walk-tolerance). With that walk, scratch copies of samples 3 and 4 at slow ran through and read 0.14931 and 0.11255 LSB, and samples 1 and 2 at slow (`signoff sim runs/brace-long.toml inl --corner slow --samples 2 -j 2` on the new walk) read 0.07240 and 0.12145 LSB against 0.07238 and 0.12147 LSB with the old one, so the longer corners leave the settled levels as they were.
 
 The first circuit's walks at fast (old latch, schematic array, `signoff sim runs/brace-long.toml inl --corner fast --samples 4`) read 0.1448, 0.1957, 0.1242 and 0.1142 LSB for samples 1 to 4, and its testmode walk at typ without mismatch a rebuild error of 0.01653 LSB.
+
+## Model parameters and INL yield (make model-yield)
+
+`make model-yield` (2026-12-21, the tree that added the model) ran the model bench's section and load runs at fast through `signoff sim runs/brace-long.toml model_parameters` (build/runs/model-parameters), the unit's Monte Carlo of 200 instances at fast, and 2,000 mismatch draws of the model (build/runs/model-yield). The unit sigma came out at 0.9974%. The largest |INL| averaged 0.14345 LSB over the draws, its 99.9th percentile was 0.31166 LSB and the worst draw 0.31730 LSB, so all 2,000 draws were within 0.5 LSB (doc/model.md, histogram doc/plots/model_yield.png). The model's parameters at fast were a unit current of 100.070 nA, 126.0 MOhm of output resistance at full scale, R_0 41.920 kOhm, C_out 1008.8 fF and latch delays of 3.60 ns (off) and 6.32 ns (on).
+

@@ -13,14 +13,6 @@ module model_yield;
   real   nominal [0:Sections-1];
   real   sum;
 
-  // the decoder's normal mode: B0 to B3 from CODE[3:0], U1 to U15 as a thermometer of CODE[7:4]
-  function automatic logic [Sections-1:0] sections_on(input int code);
-    logic [Sections-1:0] on;
-    on[3:0] = code[3:0];
-    for (int k = 1; k <= 15; k++)
-      on[k + 3] = code[7:4] >= k;
-    return on;
-  endfunction
 
   initial begin
     if (!$value$plusargs("model_parameters=%s", parameter_path) || !$value$plusargs("transfers=%s", path)
@@ -46,7 +38,7 @@ module model_yield;
         section_current[k] = nominal[k] * sum / units(k);
       end
       for (int code = 0; code < 256; code++)
-        $fwrite(out, "%.9e%s", settled_vout(sections_on(code)), code == 255 ? "\n" : " ");
+        $fwrite(out, "%.9e%s", settled_vout(decoded(code)), code == 255 ? "\n" : " ");
     end
     $fclose(out);
     $finish;

@@ -27,6 +27,16 @@ package brace_model;
       section_current[k] = units(k) * 100e-9;
   endtask
 
+  // Sections on at a code in normal mode: B0 to B3 from CODE[3:0], U1 to U15 as a thermometer
+  // of CODE[7:4]. Only benches that leave the logic out use it.
+  function automatic logic [Sections-1:0] decoded(input int code);
+    logic [Sections-1:0] on;
+    on[3:0] = code[3:0];
+    for (int k = 1; k <= 15; k++)
+      on[k + 3] = code[7:4] >= k;
+    return on;
+  endfunction
+
   // sections
   function automatic real sourced_current(input logic [Sections-1:0] on);
     real total = off_current;

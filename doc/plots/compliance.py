@@ -1,11 +1,10 @@
 """Full-scale current against the IOUT voltage, 0 to 1.2 V, from a compliance run folder (build/datasheet/compliance)."""
 
-import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from plotting import ROOT, PlotError, conditions, printed, save  # noqa: E402
+from plotting import PlotError, ROOT, bench_arguments, conditions, printed, save  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 
@@ -41,12 +40,7 @@ def slopes(time, current, voltage):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", default="build/datasheet/compliance")
-    parser.add_argument("--corner", default="slow")
-    parser.add_argument("--output", default="doc/plots/compliance_slow.png")
-    args = parser.parse_args()
-    folder = Path(args.run, "spec", "compliance", args.corner)
+    args, folder = bench_arguments(__doc__, "compliance", "build/datasheet/compliance", "slow", "doc/plots/compliance_slow.png")
 
     try:
         if not folder.is_dir():

@@ -20,6 +20,18 @@ class PlotError(Exception):
     pass
 
 
+def bench_arguments(description, bench, run, corner, output):
+    """The options of a plot drawn from one bench's run at one corner, and that run's folder."""
+    import argparse
+
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--run", default=run)
+    parser.add_argument("--corner", default=corner)
+    parser.add_argument("--output", default=output)
+    args = parser.parse_args()
+    return args, Path(args.run, "spec", bench, args.corner)
+
+
 def printed(text):
     """The 'name = value' lines of a bench's output, as a dict of strings."""
     figures = {}

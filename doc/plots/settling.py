@@ -1,11 +1,10 @@
 """Full-scale steps 0 to 255 and 255 to 0 with their 0.5 LSB bands, from a settling run folder (build/datasheet/settling)."""
 
-import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from plotting import ROOT, PlotError, check_recorded, conditions, rerun_post, save  # noqa: E402
+from plotting import PlotError, ROOT, bench_arguments, check_recorded, conditions, rerun_post, save  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 
@@ -19,12 +18,7 @@ ERROR_RANGE_LSB = 5
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", default="build/datasheet/settling")
-    parser.add_argument("--corner", default="slow_hot")
-    parser.add_argument("--output", default="doc/plots/settling_slow_hot.png")
-    args = parser.parse_args()
-    folder = Path(args.run, "spec", "settling", args.corner)
+    args, folder = bench_arguments(__doc__, "settling", "build/datasheet/settling", "slow_hot", "doc/plots/settling_slow_hot.png")
 
     try:
         if not folder.is_dir():

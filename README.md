@@ -35,7 +35,7 @@ In test mode CODE[4:0] = 0 turns every source off, 1 to 15 turn on U1 to U15 alo
 
 ## Results
 
-Figures from the whole run of .ci/run on a clean clone of tree af748fc (2026-12-20, `signoff run signoff/brace.toml`, SIGNOFF OPEN, 26.3 minutes of wall time); every row but power read the same as in the run on tree cddf0e1, before the function and power benches' truncation tolerance changed (doc/cpu.md). Every deck that includes brace_core simulates the unit array from the C-only extraction of its drawn layout (doc/array.md); the other blocks are schematic netlists. The model, logic and flow rows were added after that run, and their figures name the runs that made them. doc/cpu.md gives each run's time, and doc/runs.md the runs outside CI. Rows marked pending stand in signoff/pending with their reason.
+Figures from the whole run of .ci/run on a clean clone of tree fde5804 (2026-12-21, `signoff run signoff/brace.toml`, SIGNOFF OPEN with only inl and testmode open, every planted fault caught, 31.5 minutes of wall time). Every row that the runs on trees af748fc and c2335aa (2026-12-20) had read gave the same figures as there, at the precision this table gives. Every deck that includes brace_core simulates the unit array from the C-only extraction of its drawn layout (doc/array.md); the other blocks are schematic netlists. doc/cpu.md gives each run's time, and doc/runs.md the runs outside CI. Rows marked pending stand in signoff/pending with their reason.
 
 | Row | Limit | Typical | Worst over the corners run | From | Status |
 |---|---|---|---|---|---|
@@ -48,10 +48,10 @@ Figures from the whole run of .ci/run on a clean clone of tree af748fc (2026-12-
 | settling | at most 500 ns, array extracted | 349.5 ns | 429.1 ns at slow_hot | array extracted | met |
 | power | at most 220 uW, typ | 125.42 uW | | logic on kit cells, array extracted | met |
 | testmode | at most 0.3 LSB, 20 samples at typ | 0.0184 LSB, worst of the row's 20 samples, outside CI (`make linearity` run of 2026-12-20, doc/runs.md) | | array extracted | pending |
-| model | at most 0.25 LSB, typ and slow | 0.06275 LSB (code 183) | 0.02140 LSB at slow (code 111) | model against the transistors' walk, array extracted; `signoff sim` of the model bench, 2026-12-21 (doc/model.md) | met |
-| logic_bench | 0 failures | 0, over 1701 checks each on the RTL and on the kit-cell netlist | | logic in Icarus around the model; `signoff sim` of the logic bench, 2026-12-21 (doc/logic.md) | met |
+| model | at most 0.25 LSB, typ and slow | 0.06275 LSB (code 183) | 0.02140 LSB at slow (code 111) | model, against the transistors' walk with the array extracted (doc/model.md) | met |
+| logic_bench | 0 failures | 0, over 1701 checks each on the RTL and on the kit-cell netlist | | RTL and kit-cell netlist in Icarus around the model (doc/logic.md) | met |
 | logic_reset | 0 unknown outputs | 0 on the RTL and on the kit-cell netlist | | as logic_bench | met |
-| flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 ns | 0 violations; setup slack 1.061 ns, hold slack 0.238 ns, worst of the slow and fast Liberty corners | | stock OpenROAD flow; `make flow`, 2026-12-21 (doc/flow.md) | met |
+| flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 ns | 0 violations; setup slack 1.061 ns, hold slack 0.238 ns, worst of the slow and fast Liberty corners | | placed and routed logic, stock OpenROAD flow (doc/flow.md) | met |
 | latch_delay (project row) | at most 20 ns, VDD 3.0 and 3.6 V with VDDL 1.08 and 1.32 V | 6.17 to 8.23 ns | 12.25 ns at slow_hot, VDD 3.0 V, VDDL 1.08 V | schematic | met |
 | alternating_settle (project row) | at most 500 ns, code alternating 0 and 255 at 2 MS/s, slow_hot | | 429.1 ns at slow_hot | array extracted | met |
 

@@ -14,22 +14,26 @@ Each run's time inside one whole run of .ci/run on a clean clone (2026-12-20, tr
 | fullscale | brace_core | transient: operating point in reset, release, 2.5 us | 4 | 0.6 to 0.8 min |
 | compliance | brace_core | transient: release and an output ramp up and down | 1 (slow) | 1.0 min |
 
-The model, logic and flow benches were added after those two runs. Their times outside CI (2026-12-21, `signoff sim` and make, with up to five other simulations on the machine) were:
+The model, logic and flow benches were added after those two runs. The whole run of .ci/run on a clean clone of tree fde5804 (2026-12-21, idle machine, 8 cores, empty HOME) holds them all. It ended SIGNOFF PASS for the array and SIGNOFF OPEN for the macro, with only inl and testmode open and all four planted faults caught, in 31.5 minutes of wall time (spec check 1,704 s, the three faults of the macro 92 s). Each run's time, and when it started, counted from the first run of the spec check:
 
-| Bench | Circuit | Analysis | Runs in CI | Time a run |
-|---|---|---|---|---|
-| model | brace_core with IOUT held, brace_load, then brace_core and brace_load | 13.3 us section transient, load DC and AC, the inl walk of 256 codes, the model in Icarus | 2 (typ, slow) | about 18 min at typ: 6 min section run, 11 min walk, under 1 min for the rest |
-| logic | brace_logic RTL and kit-cell netlist around the model, Icarus | 567 us of bench time, twice | 1 | about 10 s |
-| flow | brace_logic through the stock OpenROAD flow | synthesis to routing on 2 threads, then timing at slow and fast | 1 | 1.5 to 1.8 min |
+| Bench | Circuit | Analysis | Runs in CI | Started | Time a run |
+|---|---|---|---|---|---|
+| function | as above | as above | 4 | 0 min | 19.8 to 22.6 min |
+| settling | as above | as above | 4 | 0.4 to 1.1 min | 4.9 to 5.5 min |
+| power | as above | as above | 1 | 5.3 min | 10.7 min |
+| model | brace_core with IOUT held, brace_load, then brace_core and brace_load | 13.3 us section transient, load DC and AC, the inl walk of 256 codes, the model in Icarus | 2 (typ, slow) | 5.4 and 5.5 min | 15.0 to 15.6 min |
+| logic | brace_logic RTL and kit-cell netlist around the model, Icarus | 567 us of bench time, twice | 1 | | 0.1 min |
+| flow | brace_logic through the stock OpenROAD flow | synthesis to routing on 2 threads, then timing at slow and fast | 1 | | 1.2 min |
+| latch | as above | as above | 16 | | 1.3 to 2.3 min |
+| alternating | as above | as above | 1 | 21.7 min | 6.7 min |
 
-The spec check took 1,413 s of that run, and the whole .ci/run 26.3 minutes of wall time (26 m 15 s), against the plan's 45 minutes, aiming at 30; it ended SIGNOFF OPEN with exit 0. The four function runs, each on its own core, set the wall time; everything else adds up to about 75 core-minutes and fits beside them on the other four cores. The array's own sign-off (DRC, LVS, extraction, its rows and its fault) took under two minutes, and the planted bias fault 48 s.
-
-Before this tree the function runs took 27.7 to 30.1 minutes (CI on tree e3ee660, 2026-12-20) and the power run 18.7 minutes, both at a truncation tolerance of 1. The function bench now runs at 3 and the power bench at ngspice's default of 7, with the same levels (doc/notes, sim-function-time).
+signoff starts the runs in the order of the rows, and the alternating row came last, after the 16 latch runs, so it began only when the function runs had freed their cores and set the end of the spec check at 28.4 minutes. The project's rows are now ordered with the alternating row ahead of the latch row, so that it starts beside the function runs and the short latch runs fill the gaps.
 
 ### Against the plan's budgets
 
 - No single run over 25 minutes: met, the longest the function run at fast, 23.3 minutes. The plan's budget of about 20 core-minutes for each function run: 21.1 to 23.3 minutes in that CI run, 17.8 to 20.2 minutes in the second CI run below, and 17.6 to 19.8 minutes for the same runs with five to seven runs on the machine (doc/notes, sim-function-time).
-- Whole CI under 45 minutes, aiming at 30: met, 26.3 minutes.
+- Whole CI under 45 minutes, aiming at 30: met in every run, 22.8 and 26.3 minutes before the model, logic and flow benches and 31.5 minutes with them (fde5804), which misses the aim of 30 because of the order of the runs above.
+- The model, logic bench and flow were budgeted at about 15 core-minutes together. They took about 32 (two model runs of 15 minutes, the logic bench and the flow), because the model bench walks the 256 codes in time, as the inl bench does, where the plan had one DC sweep (doc/notes, sim-dc-sweep-attempts).
 
 A second whole run of .ci/run on a clean clone of tree c2335aa (2026-12-20, idle machine, 8 cores; the decks simulate the same netlists, with the release corners now written by the generator) gave the same figures for every row, SIGNOFF PASS for the array and SIGNOFF OPEN for the macro, in 22.8 minutes of wall time (spec check 1,218 s), with the function runs at 17.8 to 20.2 minutes and power at 10.3 minutes. Both runs had the machine to themselves and the same netlists; what made the first one slower was not looked into. A function run in CI took 17.8 to 23.3 minutes over the two.
 

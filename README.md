@@ -35,7 +35,7 @@ In test mode CODE[4:0] = 0 turns every source off, 1 to 15 turn on U1 to U15 alo
 
 ## Results
 
-Figures from the whole run of .ci/run on a clean clone of tree fde5804 (2026-12-21, `signoff run signoff/brace.toml`, SIGNOFF OPEN with only inl and testmode open, every planted fault caught, 31.5 minutes of wall time). Every row that the runs on trees af748fc and c2335aa (2026-12-20) had read gave the same figures as there, at the precision this table gives. Every deck that includes brace_core simulates the unit array from the C-only extraction of its drawn layout (doc/array.md); the other blocks are schematic netlists. doc/cpu.md gives each run's time, and doc/runs.md the runs outside CI. Rows marked pending stand in signoff/pending with their reason.
+Figures from the whole run of .ci/run on a clean clone of tree 13e41f5 (2026-12-21, `signoff run signoff/brace.toml`, SIGNOFF OPEN with only inl and testmode open, every planted fault caught, 27.2 minutes of wall time); the run on tree fde5804 the same day gave the same figures. Every row that the runs on trees af748fc and c2335aa (2026-12-20) had read gave the same figures as there, at the precision this table gives. Every deck that includes brace_core simulates the unit array from the C-only extraction of its drawn layout (doc/array.md); the other blocks are schematic netlists. doc/cpu.md gives each run's time, and doc/runs.md the runs outside CI. Rows marked pending stand in signoff/pending with their reason.
 
 | Row | Limit | Typical | Worst over the corners run | From | Status |
 |---|---|---|---|---|---|

@@ -27,12 +27,12 @@ The model, logic and flow benches were added after those two runs. The whole run
 | latch | as above | as above | 16 | | 1.3 to 2.3 min |
 | alternating | as above | as above | 1 | 21.7 min | 6.7 min |
 
-signoff starts the runs in the order of the rows, and the alternating row came last, after the 16 latch runs, so it began only when the function runs had freed their cores and set the end of the spec check at 28.4 minutes. The project's rows are now ordered with the alternating row ahead of the latch row, so that it starts beside the function runs and the short latch runs fill the gaps.
+signoff starts the runs in the order of the rows, and the alternating row came last, after the 16 latch runs, so it began only when the function runs had freed their cores and set the end of the spec check at 28.4 minutes. The project's rows are now ordered with the alternating row ahead of the latch row, so that it starts beside the function runs and the short latch runs fill the gaps. The next whole run of .ci/run on a clean clone, of tree 13e41f5 with that order (2026-12-21, idle machine, 8 cores, empty HOME), gave the same figure in every row and the same verdicts, with every planted fault caught, in 27.2 minutes of wall time (spec check 1,442 s, the macro's three faults 74 s). The alternating run started at 7.8 minutes and ended at 15.6, and the function run at fast, 22.2 minutes, set the end of the spec check. The model runs took 15.1 and 15.6 minutes, the flow 1.6 and the logic bench 0.1.
 
 ### Against the plan's budgets
 
 - No single run over 25 minutes: met, the longest the function run at fast, 23.3 minutes. The plan's budget of about 20 core-minutes for each function run: 21.1 to 23.3 minutes in that CI run, 17.8 to 20.2 minutes in the second CI run below, and 17.6 to 19.8 minutes for the same runs with five to seven runs on the machine (doc/notes, sim-function-time).
-- Whole CI under 45 minutes, aiming at 30: met in every run, 22.8 and 26.3 minutes before the model, logic and flow benches and 31.5 minutes with them (fde5804), which misses the aim of 30 because of the order of the runs above.
+- Whole CI under 45 minutes, aiming at 30: met in every run, 22.8 and 26.3 minutes before the model, logic and flow benches 31.5 minutes with them on fde5804, where the order of the runs above missed the aim of 30, and 27.2 minutes on 13e41f5 with the alternating row moved.
 - The model, logic bench and flow were budgeted at about 15 core-minutes together. They took about 32 (two model runs of 15 minutes, the logic bench and the flow), because the model bench walks the 256 codes in time, as the inl bench does, where the plan had one DC sweep (doc/notes, sim-dc-sweep-attempts).
 
 A second whole run of .ci/run on a clean clone of tree c2335aa (2026-12-20, idle machine, 8 cores; the decks simulate the same netlists, with the release corners now written by the generator) gave the same figures for every row, SIGNOFF PASS for the array and SIGNOFF OPEN for the macro, in 22.8 minutes of wall time (spec check 1,218 s), with the function runs at 17.8 to 20.2 minutes and power at 10.3 minutes. Both runs had the machine to themselves and the same netlists; what made the first one slower was not looked into. A function run in CI took 17.8 to 23.3 minutes over the two.

@@ -212,7 +212,7 @@ The runs behind the figures:
 | Run | Command | Date | Tree |
 |---|---|---|---|
 | CI | whole run of .ci/run on a clean clone (`signoff run signoff/brace.toml`), SIGNOFF OPEN | 2026-12-20 | af748fc, and again on c2335aa with the same figures in every row |
-| CI, with the model, logic and flow rows | whole run of .ci/run on a clean clone, SIGNOFF OPEN, every row but inl and testmode met, all four planted faults caught | 2026-12-21 | fde5804; every row that the earlier runs had read the same |
+| CI, with the model, logic and flow rows | whole run of .ci/run on a clean clone, SIGNOFF OPEN, every row but inl and testmode met, all four planted faults caught | 2026-12-21 | fde5804 and 13e41f5, with the same figures in every row; every row that the earlier runs had read the same |
 | linearity | `signoff sim runs/brace-long.toml inl --corner fast,slow_hot -j 3 --out build/runs/linearity-fast-slow_hot`, a part of what `make linearity` runs | 2026-12-20 | f545a18 |
 | linearity, slow | `signoff sim runs/brace-long.toml inl --corner slow -j 2 --out build/runs/linearity-slow`, stopped after samples 1, 2, 5 and 6 had ended | 2026-12-20 | f545a18 |
 | linearity, testmode | `signoff sim runs/brace-long.toml testmode --corner typ -j 3 --out build/runs/linearity-testmode` | 2026-12-20 | f545a18 |
@@ -221,7 +221,7 @@ The runs behind the figures:
 | flow | `make flow` (build/flow), and `signoff sim` of the flow bench from a copy of signoff/brace.toml with the same figures | 2026-12-21 | working tree on f08ff15 |
 | model yield | `make model-yield` (build/runs/model-parameters and build/runs/model-yield) | 2026-12-21 | working tree on f08ff15 |
 
-The model, logic and flow benches were added to signoff/brace.toml after the two CI runs of 2026-12-20. The CI run on fde5804 gave exactly the figures of the runs named here for them: 0.06275 and 0.02140 LSB for the model, 0 and 0 for the logic, and 0 violations with 1.0605 ns and 0.2380 ns for the flow.
+The model, logic and flow benches were added to signoff/brace.toml after the two CI runs of 2026-12-20. The CI runs on fde5804 and 13e41f5 gave exactly the figures of the runs named here for them: 0.06275 and 0.02140 LSB for the model, 0 and 0 for the logic, and 0 violations with 1.0605 ns and 0.2380 ns for the flow.
 
 The figures come from four kinds of netlist:
 

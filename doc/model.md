@@ -54,7 +54,7 @@ Runs of `signoff sim` with the model bench (2026-12-21, the tree of this change,
 | tau = R_0 C_out (ns) | 52.76 | 62.78 | 42.29 |
 | latch delay, off and on (ns) | 5.51 and 8.27 | 6.23 and 8.02 | 3.60 and 6.32 |
 
-Each run took about 6 minutes for the section run and 11 minutes for the walk at typ, with up to five other simulations on the machine.
+Each run took about 6 minutes for the section run and 11 minutes for the walk at typ, with up to five other simulations on the machine. The CI runs on trees fde5804 and 13e41f5 (2026-12-21) printed the same figures for typ and slow, in 15.0 to 15.6 minutes a run (doc/cpu.md).
 
 At typ the model's transfer lies above the transistors' by up to 0.063 LSB at mid-scale and 0.046 LSB at full scale. Two things make it up, both read from the runs above:
 

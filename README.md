@@ -59,7 +59,7 @@ The settling bench also prints each step's glitch against its direction (3.2 to 
 
 ## Release
 
-`signoff run signoff/brace.toml --release` signs a release only with nothing open. Two rows of the specification are still open, so no release can be cut yet. Both have benches and met figures, but only outside CI, and neither carries the three recorded attempts that let a row stand at a release:
+`signoff run signoff/brace.toml --release` signs a release only with nothing open. Two rows of the specification are still open, so no release can be cut yet. The release check on a clean clone of tree 13e41f5 (2026-12-21) ended SIGNOFF FAIL with exit 1: the spec check met 14 of its 16 rows and listed inl and testmode as open, with the reasons and best figures of signoff/pending, and the three planted faults of the macro were caught. Both have benches and met figures, but only outside CI, and neither carries the three recorded attempts that let a row stand at a release:
 
 | Row | Limit | Best figure, outside CI | Why it is open |
 |---|---|---|---|

@@ -15,6 +15,7 @@ import stimulus  # noqa: E402
 from brace.model import (SECTIONS, Parameters, crossing, fit_load, output_conductance,  # noqa: E402
                          read_transfer, transfer_error, window_mean)
 from brace.readings import read_wrdata  # noqa: E402
+from brace.settling import dump_level  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 # numpy 2 renamed trapz
@@ -121,9 +122,9 @@ def read_sections(folder, vddl):
         middle = off + (settled - off) / 2
         delays.append((crossing(time, current, middle, edge, "IOUT", rising) - edge) * 1e9)
 
-    dump = float(np.max(wave["v(xdut.dump)"][time > starts[0] * 1e-9]))
+    dump_level(time, wave["v(xdut.dump)"], starts[0] * 1e-9)
     return {"off": off, "sections": sections, "full": full, "conductance": conductance,
-            "capacitance": capacitance, "delays": delays, "dump": dump}
+            "capacitance": capacitance, "delays": delays}
 
 
 def load_run(header, netlist, folder):
@@ -144,9 +145,9 @@ def transistor_walk(header, netlist, folder):
     """VOUT at the 256 codes from the inl bench's walk, without mismatch."""
     ngspice(compose(BENCHES / "inl.sp", header, netlist), "walk", folder)
     table = folder / "inl.txt"
-    levels = stimulus.walk_readings(table, stimulus.INL_INDICES)
-    dump = float(stimulus.walk_readings(table, stimulus.INL_INDICES, "v(xdut.dump)").max())
-    return levels, dump
+    wave = read_wrdata(table, "time", "v(xdut.dump)")
+    dump_level(wave["time"], wave["v(xdut.dump)"], stimulus.walk_instants(stimulus.INL_INDICES)[0])
+    return stimulus.walk_readings(table, stimulus.INL_INDICES)
 
 
 def model_transfer(folder):
@@ -166,11 +167,9 @@ def model_transfer(folder):
     return read_transfer(transfer)
 
 
-def corner_parameters(header, netlist, folder, vdd, vddl):
+def corner_parameters(header, netlist, folder, vddl):
     """The model's parameters from the block runs of one corner, written where the model reads them."""
     core = sections_run(header, netlist, folder, vddl)
-    if core["dump"] > vdd / 2:
-        raise BenchError(f"the dump flag is set in the section run ({core['dump']:.3f} V), so the DAC read zero")
     (r_load, r_linear, r_square), c_load = load_run(header, netlist, folder)
     parameters = Parameters(
         section_current=core["sections"], off_current=core["off"], vref=stimulus.MODEL_VREF,
@@ -187,24 +186,20 @@ def corner_parameters(header, netlist, folder, vdd, vddl):
     print(f"tau_ns = {r_load * parameters.c_out * 1e9:.3f}")
     print(f"latch_off_delay_ns = {core['delays'][0]:.3f}")
     print(f"latch_on_delay_ns = {core['delays'][1]:.3f}")
-    return parameters
 
 
 def main():
+    if sys.argv[1:] not in ([], ["--parameters-only"]):
+        raise BenchError(f"unknown arguments {sys.argv[1:]}; the only one is --parameters-only")
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model-bench"))
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    vdd, vddl = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDL"])
 
-    parameters = corner_parameters(header, netlist, folder, vdd, vddl)
-    if sys.argv[1:] == ["--parameters-only"]:
-        return
+    corner_parameters(header, netlist, folder, float(os.environ["SIGNOFF_VDDL"]))
     if sys.argv[1:]:
-        raise BenchError(f"unknown arguments {sys.argv[1:]}; the only one is --parameters-only")
+        return
 
-    levels, dump = transistor_walk(header, netlist, folder)
-    if dump > vdd / 2:
-        raise BenchError(f"the dump flag is set in the walk ({dump:.3f} V), so the DAC read zero")
+    levels = transistor_walk(header, netlist, folder)
     error, code = transfer_error(model_transfer(folder), levels)
 
     print(f"transistor_fs_v = {levels[-1]:.6f}")

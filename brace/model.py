@@ -1,18 +1,14 @@
 """Parameters of the real-number model from block runs, and its transfer against the transistors'."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
+from brace.array import SECTION_UNITS
 from brace.linearity import CODES, as_levels
 
-SECTIONS = 19
-FULL_SCALE_UNITS = 255
-
-
-def section_units(section):
-    """Units in a section: SEL[0] to SEL[3] are B0 to B3, SEL[4] to SEL[18] are U1 to U15."""
-    return 2 ** section if section < 4 else 16
+SECTIONS = len(SECTION_UNITS)
 
 
 @dataclass
@@ -28,7 +24,6 @@ class Parameters:
     r_square: float
     c_out: float
     latch_delay_ns: float
-    notes: dict = field(default_factory=dict)
 
     NAMES = ("off_current", "vref", "unit_conductance", "r_load", "r_linear", "r_square", "c_out", "latch_delay_ns")
 
@@ -104,8 +99,6 @@ def transfer_error(model, transistor):
 
 def read_transfer(path):
     """The model's 256 settled levels, from lines 'code vout' in code order."""
-    from pathlib import Path
-
     path = Path(path)
     try:
         rows = [line.split() for line in path.read_text().splitlines() if line.strip()]

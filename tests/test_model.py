@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from brace import model
+from brace.array import SECTION_UNITS
 from brace.model import Parameters
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,7 +17,7 @@ EQUATION_BENCH = ROOT / "tests" / "cases" / "model_equation_tb.sv"
 
 
 def design_parameters(**changes):
-    values = dict(section_current=[model.section_units(k) * 100e-9 for k in range(model.SECTIONS)],
+    values = dict(section_current=[units * 100e-9 for units in SECTION_UNITS],
                   off_current=0.0, vref=0.6, unit_conductance=0.0, r_load=47e3, r_linear=0.0, r_square=0.0,
                   c_out=1.2e-12, latch_delay_ns=8.0)
     return Parameters(**(values | changes))

@@ -35,27 +35,27 @@ In test mode CODE[4:0] = 0 turns every source off, 1 to 15 turn on U1 to U15 alo
 
 ## Results
 
-Figures from the whole run of .ci/run on a clean clone of tree 13e41f5 (2026-12-21, `signoff run signoff/brace.toml`, SIGNOFF OPEN with only inl and testmode open, every planted fault caught, 27.2 minutes of wall time); the run on tree fde5804 the same day gave the same figures. Every row that the runs on trees af748fc and c2335aa (2026-12-20) had read gave the same figures as there, at the precision this table gives. Every deck that includes brace_core simulates the unit array from the C-only extraction of its drawn layout (doc/array.md); the other blocks are schematic netlists. doc/cpu.md gives each run's time, and doc/runs.md the runs outside CI. Rows marked pending stand in signoff/pending with their reason.
+CI 13e41f5 is the whole run of .ci/run on a clean clone of tree 13e41f5 (2026-12-21, `signoff run signoff/brace.toml`, SIGNOFF OPEN with only inl and testmode open, every planted fault caught, 27.2 minutes of wall time); the run on tree fde5804 the same day gave the same figures. Every row that the runs on trees af748fc and c2335aa (2026-12-20) had read gave the same figures as there, at the precision this table gives. Every deck that includes brace_core simulates the unit array from the C-only extraction of its drawn layout (doc/array.md); the other blocks are schematic netlists. doc/cpu.md gives each run's time, and doc/runs.md the runs outside CI. Rows marked pending stand in signoff/pending with their reason.
 
-| Row | Limit | Typical | Worst over the corners run | From | Status |
-|---|---|---|---|---|---|
-| function_typ | at most 0.5 LSB, typ | 0.0622 LSB | | logic on kit cells, array extracted | met |
-| function | at most 0.5 LSB, every corner | 0.0622 LSB | 0.0759 LSB at slow_hot (0.0593 at slow, 0.0509 at fast) | logic on kit cells, array extracted | met |
-| inl | at most 1.0 LSB, 20 samples at four corners, array extracted | not walked at typ with the inl deck (the testmode walks' direct INL over their 20 samples: 0.063 to 0.188 LSB) | 0.195 LSB at fast (20 samples), 0.180 LSB at slow_hot (20), 0.173 LSB at slow (4); 0.010 to 0.033 LSB without mismatch at the eight crossed corners; outside CI, `make linearity` runs of 2026-12-20 (doc/runs.md) | array extracted | pending |
-| inl_stretch | at most 0.5 LSB (stretch) | as inl | as inl | as inl | stretch, gates nothing |
-| fullscale | 24.735 to 26.265 uA | 25.507 uA | 25.498 uA at slow, 25.513 uA at fast: at least 0.75 uA (2.9%) from each limit | array extracted | met |
-| compliance | at most 0.25 LSB, slow | | 0.0725 LSB at slow | array extracted | met |
-| settling | at most 500 ns, array extracted | 349.5 ns | 429.1 ns at slow_hot | array extracted | met |
-| power | at most 220 uW, typ | 125.42 uW | | logic on kit cells, array extracted | met |
-| testmode | at most 0.3 LSB, 20 samples at typ | 0.0184 LSB, worst of the row's 20 samples, outside CI (`make linearity` run of 2026-12-20, doc/runs.md) | | array extracted | pending |
-| model | at most 0.25 LSB, typ and slow | 0.06275 LSB (code 183) | 0.02140 LSB at slow (code 111) | model, against the transistors' walk with the array extracted (doc/model.md) | met |
-| logic_bench | 0 failures | 0, over 1701 checks each on the RTL and on the kit-cell netlist | | RTL and kit-cell netlist in Icarus around the model (doc/logic.md) | met |
-| logic_reset | 0 unknown outputs | 0 on the RTL and on the kit-cell netlist | | as logic_bench | met |
-| flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 ns | 0 violations; setup slack 1.061 ns, hold slack 0.238 ns, worst of the slow and fast Liberty corners | | placed and routed logic, stock OpenROAD flow (doc/flow.md) | met |
-| latch_delay (project row) | at most 20 ns, VDD 3.0 and 3.6 V with VDDL 1.08 and 1.32 V | 6.17 to 8.23 ns | 12.25 ns at slow_hot, VDD 3.0 V, VDDL 1.08 V | schematic | met |
-| alternating_settle (project row) | at most 500 ns, code alternating 0 and 255 at 2 MS/s, slow_hot | | 429.1 ns at slow_hot | array extracted | met |
+| Row | Limit | Typical | Worst over the corners run | Source | Run | Status |
+|---|---|---|---|---|---|---|
+| function_typ | at most 0.5 LSB, typ | 0.0622 LSB |  | extracted array, other blocks schematic, logic on kit cells | CI 13e41f5 | met |
+| function | at most 0.5 LSB, every corner | 0.0622 LSB | 0.0759 LSB at slow_hot (0.0593 at slow, 0.0509 at fast) | extracted array, other blocks schematic, logic on kit cells | CI 13e41f5 | met |
+| inl | at most 1.0 LSB, 20 samples at four corners, array extracted | not walked at typ with the inl deck (the testmode walks' direct INL over their 20 samples: 0.063 to 0.188 LSB) | 0.195 LSB at fast (20 samples), 0.180 LSB at slow_hot (20), 0.173 LSB at slow (4); 0.010 to 0.033 LSB without mismatch at the eight crossed corners | extracted array, other blocks schematic | `make linearity`, 2026-12-20 (doc/runs.md), outside CI | pending |
+| inl_stretch | at most 0.5 LSB (stretch) | as inl | as inl | as inl | as inl | stretch, gates nothing |
+| fullscale | 24.735 to 26.265 uA | 25.507 uA | 25.498 uA at slow, 25.513 uA at fast: at least 0.75 uA (2.9%) from each limit | extracted array, other blocks schematic | CI 13e41f5 | met |
+| compliance | at most 0.25 LSB, slow |  | 0.0725 LSB at slow | extracted array, other blocks schematic | CI 13e41f5 | met |
+| settling | at most 500 ns, array extracted | 349.5 ns | 429.1 ns at slow_hot | extracted array, other blocks schematic | CI 13e41f5 | met |
+| power | at most 220 uW, typ | 125.42 uW |  | extracted array, other blocks schematic, logic on kit cells | CI 13e41f5 | met |
+| testmode | at most 0.3 LSB, 20 samples at typ | 0.0184 LSB, worst of the row's 20 samples |  | extracted array, other blocks schematic | `make linearity`, 2026-12-20 (doc/runs.md), outside CI | pending |
+| model | at most 0.25 LSB, typ and slow | 0.06275 LSB (code 183) | 0.02140 LSB at slow (code 111) | model, against the transistors' walk on the extracted array, other blocks schematic (doc/model.md) | CI 13e41f5 | met |
+| logic_bench | 0 failures | 0, over 1701 checks each on the RTL and on the kit-cell netlist |  | model, around the logic's RTL and kit-cell netlist in Icarus (doc/logic.md) | CI 13e41f5 | met |
+| logic_reset | 0 unknown outputs | 0 on the RTL and on the kit-cell netlist |  | as logic_bench | CI 13e41f5 | met |
+| flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 ns | 0 violations; setup slack 1.061 ns, hold slack 0.238 ns, worst of the slow and fast Liberty corners |  | extracted: the placed and routed logic with the flow's own RC (doc/flow.md) | CI 13e41f5 | met |
+| latch_delay (project row) | at most 20 ns, VDD 3.0 and 3.6 V with VDDL 1.08 and 1.32 V | 6.17 to 8.23 ns | 12.25 ns at slow_hot, VDD 3.0 V, VDDL 1.08 V | schematic | CI 13e41f5 | met |
+| alternating_settle (project row) | at most 500 ns, code alternating 0 and 255 at 2 MS/s, slow_hot |  | 429.1 ns at slow_hot | extracted array, other blocks schematic | CI 13e41f5 | met |
 
-The settling bench also prints each step's glitch against its direction (3.2 to 6.6 LSB over the four corners), the largest VBP and VSWL excursions (1.5 to 2.2 mV and 58.7 to 73.5 mV) and IOUT's Cpar (105.6 to 123.2 fF). The power-sequencing runs kept VOUT at or under 0.323 LSB before the first code at every corner, with VDD ramps of 10 us and 1 ms and with CLK stopped high (doc/runs.md).
+In CI 13e41f5 the settling bench also printed each step's glitch against its direction (3.2 to 6.6 LSB over the four corners), the largest VBP and VSWL excursions (1.5 to 2.2 mV and 58.7 to 73.5 mV) and IOUT's Cpar (105.6 to 123.2 fF). The power-sequencing runs kept VOUT at or under 0.323 LSB before the first code at every corner, with VDD ramps of 10 us and 1 ms and with CLK stopped high (doc/runs.md).
 
 ## Release
 

@@ -35,7 +35,7 @@ In test mode CODE[4:0] = 0 turns every source off, 1 to 15 turn on U1 to U15 alo
 
 ## Results
 
-CI 13e41f5 is the whole run of .ci/run on a clean clone of tree 13e41f5 (2026-12-21, `signoff run signoff/brace.toml`, SIGNOFF OPEN with only inl and testmode open, every planted fault caught, 27.2 minutes of wall time); the run on tree fde5804 the same day gave the same figures. Every row that the runs on trees af748fc and c2335aa (2026-12-20) had read gave the same figures as there, at the precision this table gives. Every deck that includes brace_core simulates the unit array from the C-only extraction of its drawn layout (doc/array.md); the other blocks are schematic netlists. doc/cpu.md gives each run's time, and doc/runs.md the runs outside CI. Rows marked pending stand in signoff/pending with their reason.
+CI 13e41f5 is the whole run of .ci/run on a clean clone of tree 13e41f5 (2026-12-21, `signoff run signoff/brace.toml`, SIGNOFF OPEN with only inl and testmode open, every planted fault caught, 27.2 minutes of wall time); the runs on trees fde5804 and 72994e0 the same day gave the same figures, the latter in 23.8 minutes. Every row that the runs on trees af748fc and c2335aa (2026-12-20) had read gave the same figures as there, at the precision this table gives. Every deck that includes brace_core simulates the unit array from the C-only extraction of its drawn layout (doc/array.md); the other blocks are schematic netlists. doc/cpu.md gives each run's time, and doc/runs.md the runs outside CI. Rows marked pending stand in signoff/pending with their reason.
 
 | Row | Limit | Typical | Worst over the corners run | Source | Run | Status |
 |---|---|---|---|---|---|---|

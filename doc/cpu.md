@@ -27,7 +27,7 @@ The model, logic and flow benches were added after those two runs. The whole run
 | latch | as above | as above | 16 | | 1.3 to 2.3 min |
 | alternating | as above | as above | 1 | 21.7 min | 6.7 min |
 
-signoff starts the runs in the order of the rows, and the alternating row came last, after the 16 latch runs, so it began only when the function runs had freed their cores and set the end of the spec check at 28.4 minutes. The project's rows are now ordered with the alternating row ahead of the latch row, so that it starts beside the function runs and the short latch runs fill the gaps. The next whole run of .ci/run on a clean clone, of tree 13e41f5 with that order (2026-12-21, idle machine, 8 cores, empty HOME), gave the same figure in every row and the same verdicts, with every planted fault caught, in 27.2 minutes of wall time (spec check 1,442 s, the macro's three faults 74 s). The alternating run started at 7.8 minutes and ended at 15.6, and the function run at fast, 22.2 minutes, set the end of the spec check. The model runs took 15.1 and 15.6 minutes, the flow 1.6 and the logic bench 0.1.
+signoff starts the runs in the order of the rows, and the alternating row came last, after the 16 latch runs, so it began only when the function runs had freed their cores and set the end of the spec check at 28.4 minutes. The project's rows are now ordered with the alternating row ahead of the latch row, so that it starts beside the function runs and the short latch runs fill the gaps. The next whole run of .ci/run on a clean clone, of tree 13e41f5 with that order (2026-12-21, idle machine, 8 cores, empty HOME), gave the same figure in every row and the same verdicts, with every planted fault caught, in 27.2 minutes of wall time (spec check 1,442 s, the macro's three faults 74 s). The alternating run started at 7.8 minutes and ended at 15.6, and the function run at fast, 22.2 minutes, set the end of the spec check. The model runs took 15.1 and 15.6 minutes, the flow 1.6 and the logic bench 0.1. A further whole run on tree 72994e0 (the model bench's dump check now shared with the other posts, 2026-12-21, idle machine) gave the same figure in every row and the same verdicts in 23.8 minutes (spec check 1,217 s, faults 78 s).
 
 ### Against the plan's budgets
 

@@ -1,5 +1,6 @@
 # brace_logic: CLK at 10 ns, ports timed from the mean clock arrival at the registers
-source /opt/signoff/sdc.tcl
+# at_mean_arrival, from the sign-off command's helpers; the flow script finds them
+source $::env(BRACE_SIGNOFF_SDC)
 
 # The flow takes abc's target period from this line
 set clk_period 10.0

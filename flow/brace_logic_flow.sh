@@ -12,6 +12,15 @@ flow_home=${FLOW_HOME:-/opt/orfs/flow}
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export BRACE_ROOT=$root
 
+# The SDC takes at_mean_arrival from the sign-off command's SDC helpers, which sit one folder above
+# the installed command's own
+signoff_command=$(command -v signoff) || { echo "no signoff command on PATH" >&2; exit 1; }
+export BRACE_SIGNOFF_SDC=$(dirname "$(dirname "$(readlink -f "$signoff_command")")")/sdc.tcl
+if [[ ! -f $BRACE_SIGNOFF_SDC ]]; then
+  echo "no SDC helpers at $BRACE_SIGNOFF_SDC, beside $signoff_command" >&2
+  exit 1
+fi
+
 # abc hangs when TMPDIR is a long path
 export TMPDIR=/tmp
 

@@ -8,9 +8,10 @@ export PDK := ihp-sg13g2
 
 LEAVES := brace_unit brace_switch brace_clock brace_latch brace_bias brace_load
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
-GENERATED := xschem/brace_unit.sch xschem/brace_switch.sch spice/brace_array.spice \
+GENERATED := xschem/brace_unit.sch xschem/brace_switch.sch spice/brace_array.spice spice/brace_static.spice \
 	benches/function_stimulus.inc benches/power_stimulus.inc benches/static_decoder.inc \
-	benches/inl_walk.inc benches/testmode_walk.inc benches/release_steps.inc benches/model_drive.inc
+	benches/inl_walk.inc benches/testmode_walk.inc benches/release_steps.inc benches/model_drive.inc \
+	benches/static_drive.inc
 
 .PHONY: all views netlists generated test signoff check sequencing crossed alternating-long linearity clean
 
@@ -31,8 +32,11 @@ xschem/brace_unit.sch xschem/brace_switch.sch &: brace/sizing.py brace/hv_pmos_c
 spice/brace_array.spice: brace/array.py
 	$(PYTHON) -m brace.array
 
+spice/brace_static.spice: brace/static.py spice/brace_core.spice
+	$(PYTHON) -m brace.static
+
 benches/function_stimulus.inc benches/power_stimulus.inc benches/static_decoder.inc benches/inl_walk.inc \
-  benches/testmode_walk.inc benches/release_steps.inc benches/model_drive.inc &: benches/stimulus.py
+  benches/testmode_walk.inc benches/release_steps.inc benches/model_drive.inc benches/static_drive.inc &: benches/stimulus.py
 	$(PYTHON) benches/stimulus.py
 
 # xschem needs a .xschem folder in HOME, and memory undo so parallel runs don't collide
@@ -69,9 +73,9 @@ crossed: views
 	signoff sim runs/brace-crossed.toml fullscale latch settling inl --corner $(CROSSED) --samples 0 \
 	  --out $(RUNS)/crossed
 
-# the inl and testmode rows with their own samples and corners, about 7 minutes a run
+# the inl and testmode rows' walks in time, with the rows' own samples and corners, 10 to 17 minutes a run
 linearity: views
-	signoff sim runs/brace-long.toml inl testmode --out $(RUNS)/linearity
+	signoff sim runs/brace-long.toml inl_walk testmode_walk --out $(RUNS)/linearity
 
 # ten periods of the 2 MS/s alternating run at every corner
 alternating-long: views

@@ -1,0 +1,117 @@
+"""The static netlist against brace_core, and the static run's table read into curves."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from brace.array import SECTION_UNITS
+from brace.static import CORE, OUTPUT, netlist
+from brace.superposition import SECTIONS, static_transfer
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import stimulus  # noqa: E402
+
+
+# static netlist
+
+def test_static_netlist_is_current():
+    assert (ROOT / OUTPUT).read_text() == netlist((ROOT / CORE).read_text()), "rerun python3 -m brace.static"
+
+
+def test_static_netlist_is_brace_core_with_a_meter_a_leg():
+    core = (ROOT / CORE).read_text().split(".subckt brace_core", 1)[1].splitlines()
+    static = (ROOT / OUTPUT).read_text().split(".subckt brace_static", 1)[1].splitlines()
+    meters = [line for line in static if line.startswith("VM")]
+    assert meters == [f"VM{k} IOUT{k} IOUT 0" for k in range(SECTIONS)]
+
+    # without the meters and with each leg back on IOUT, the lines and their order are brace_core's
+    legs = [line.replace(f" IOUT{line.split()[0][3:]} ", " IOUT ") if line.startswith("XSW") else line
+            for line in static if not line.startswith("VM")]
+    assert [line.replace("brace_static", "brace_core") for line in legs] == core
+
+
+def test_every_switch_pair_has_its_own_leg():
+    text = (ROOT / OUTPUT).read_text()
+    for k in range(SECTIONS):
+        pair = next(line for line in text.splitlines() if line.startswith(f"XSW{k} "))
+        assert pair.split()[4] == f"IOUT{k}"
+
+
+def core_text(body):
+    return ".include brace_array.spice\n.subckt brace_core VDD IOUT\n" + body + "\n.ends brace_core\n"
+
+
+def pairs(count=SECTIONS):
+    return "\n".join(f"XSW{k} S{k} GP{k} GN{k} IOUT VSS VDD brace_switch m=1" for k in range(count))
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("* no subcircuit\n", "one .subckt brace_core"),
+    (core_text(pairs(18)), "expected 0 to 18"),
+    (core_text(pairs() + "\nRLEAK IOUT VSS 1G"), "not a switch pair"),
+    (core_text(pairs() + "\n" + pairs(1)), "expected 0 to 18"),
+])
+def test_static_netlist_refuses_a_core_it_cannot_meter(text, reason):
+    with pytest.raises(ValueError, match=reason):
+        netlist(text)
+
+
+# static run's table
+
+def static_table(path, on=None, load_ohms=47e3, dump=0.0, end=None, drop=None):
+    """A wrdata table of the static run: ideal sections of 100 nA a unit with 1 pS of output
+    conductance, no off current and a linear load, sampled as the run samples them."""
+    times = stimulus.static_times()
+    on = on if on is not None else [units * 100e-9 for units in SECTION_UNITS]
+    low, high = stimulus.STATIC_LOW_V, stimulus.STATIC_HIGH_V
+    time = np.linspace(0, end or times["end"], 4001)
+    ramp_points = np.array([[0, low], [times["off_up"][0], low], [times["off_up"][1], high],
+                            [times["off_down"][1], low], [times["on_up"][0], low], [times["on_up"][1], high],
+                            [times["on_down"][1], low]])
+    iout = np.interp(time, *ramp_points.T)
+    vout = np.where(time >= times["on_up"][0], iout, low)
+    released = time >= times["release"]
+    columns = {"time": time, "v(iout)": iout, "v(vout)": vout, "i(vload)": -vout / load_ohms,
+               "v(xdut.dump)": np.where(released, dump, 3.3)}
+    for k in range(SECTIONS):
+        current = on[k] - SECTION_UNITS[k] * 1e-12 * iout
+        columns[f"i(v.xdut.vm{k})"] = np.where(released, current, 0.0)
+    if drop:
+        del columns[drop]
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" " + " ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
+    return path
+
+
+def test_static_curves_rebuild_an_ideal_dac(tmp_path):
+    load, on, off, split, dump = stimulus.static_curves(static_table(tmp_path / "static.txt"))
+    assert len(on) == len(off) == SECTIONS
+    assert on[18](0.6) == pytest.approx(1.6e-6 - 16e-12 * 0.6, rel=1e-9)
+    assert off[4](0.6) == pytest.approx(0.0, abs=1e-18)
+    assert load(0.47) == pytest.approx(0.47 / 47e3, rel=1e-9)
+    assert split < 1e-15 and dump == 0.0
+
+    # code c sits at c I R / (1 + c g R) with 100 nA and 1 pS a unit
+    levels, readings = static_transfer(load, on, off)
+    codes = np.arange(256)
+    assert np.allclose(levels, codes * 100e-9 * 47e3 / (1 + codes * 1e-12 * 47e3), rtol=1e-9, atol=1e-12)
+    assert readings[16] == pytest.approx(100e-9 * 47e3 / (1 + 1e-12 * 47e3), rel=1e-9)
+
+
+def test_static_curves_refuse_a_set_dump_flag(tmp_path):
+    with pytest.raises(ValueError, match="dump flag is set"):
+        stimulus.static_curves(static_table(tmp_path / "static.txt", dump=3.3))
+
+
+def test_static_curves_refuse_a_run_that_stopped_early(tmp_path):
+    with pytest.raises(ValueError, match="before the last ramp ends"):
+        stimulus.static_curves(static_table(tmp_path / "static.txt", end=0.03))
+
+
+def test_static_curves_refuse_a_missing_meter(tmp_path):
+    with pytest.raises(ValueError, match="i\\(v.xdut.vm7\\) is missing"):
+        stimulus.static_curves(static_table(tmp_path / "static.txt", drop="i(v.xdut.vm7)"))

@@ -1,5 +1,5 @@
 """Model bench: the block runs of one corner give the model's parameters, and the model's transfer
-is held against the transistors' walk of the 256 codes at the same corner."""
+is held against the transistors' static transfer at the same corner."""
 
 import os
 import re
@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
 import stimulus  # noqa: E402
+from decks import BenchError, compose, ngspice  # noqa: E402
 
 from brace.model import (SECTIONS, Parameters, crossing, fit_load, output_conductance,  # noqa: E402
                          read_transfer, transfer_error, window_mean)
@@ -23,62 +24,8 @@ trapezoid = getattr(np, "trapezoid", None) or np.trapz
 BENCHES = ROOT / "benches"
 MODEL_SOURCES = [ROOT / "model" / name for name in ("brace_model.sv", "brace_analog.sv", "brace_top.sv")]
 
-# ngspice's own words for a run whose results are worthless
-SPICE_ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                          r"no such vector|unable to open|is not a valid .* line|undefined parameter")
 # reading window: the last part of each state, after the bias lines have settled
 READ_NS = 100
-
-
-class BenchError(Exception):
-    pass
-
-
-def listed_cells(netlist):
-    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text())}
-
-
-def inline(path, drop, seen=()):
-    """A deck's lines with its .include files read in, and the subcircuits in `drop` left out: the
-    netlist of the listed cells, read first, stands for them (extracted where drawn)."""
-    lines, skipping = [], False
-    for line in path.read_text().splitlines():
-        words = line.split()
-        key = words[0].lower() if words else ""
-        if key == ".include":
-            target = (path.parent / words[1].strip("'\"")).resolve()
-            if target in seen:
-                raise BenchError(f"{path}: {target} includes itself")
-            lines += inline(target, drop, (*seen, path))
-            continue
-        if key == ".subckt" and words[1].lower() in drop:
-            skipping = True
-        if not skipping:
-            lines.append(line)
-        if key == ".ends" and skipping:
-            skipping = False
-    return lines
-
-
-def compose(deck, header, netlist):
-    """A deck from the project's bench file, run on the sign-off's models, options and cells."""
-    lines = inline(deck, listed_cells(netlist))
-    title, body = lines[0], lines[1:]
-    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *body, ".end"]) + "\n"
-
-
-def ngspice(text, name, folder):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
-                          capture_output=True, text=True)
-    output = log.read_text(errors="replace") if log.exists() else ""
-    found = SPICE_ERRORS.search(output + done.stdout + done.stderr)
-    if done.returncode != 0 or found:
-        reason = found[0].strip() if found else f"exit status {done.returncode}"
-        raise BenchError(f"ngspice run {name} failed ({reason}); see {log}")
-    return output
 
 
 # block runs
@@ -141,13 +88,12 @@ def load_run(header, netlist, folder):
     return resistance, float(found[1])
 
 
-def transistor_walk(header, netlist, folder):
-    """VOUT at the 256 codes from the inl bench's walk, without mismatch."""
-    ngspice(compose(BENCHES / "inl.sp", header, netlist), "walk", folder)
-    table = folder / "inl.txt"
-    wave = read_wrdata(table, "time", "v(xdut.dump)")
-    dump_level(wave["time"], wave["v(xdut.dump)"], stimulus.walk_instants(stimulus.INL_INDICES)[0])
-    return stimulus.walk_readings(table, stimulus.INL_INDICES)
+def transistor_transfer(header, netlist, folder):
+    """VOUT at the 256 codes from the static run, by superposition of the sections' currents."""
+    ngspice(compose(BENCHES / "static.sp", header, netlist), "static", folder)
+    run = stimulus.static_run(folder / "static.txt")
+    print(f"ramp_split_lsb = {run.split_lsb:.5f}")
+    return run.levels
 
 
 def model_transfer(folder):
@@ -199,7 +145,7 @@ def main():
     if sys.argv[1:]:
         return
 
-    levels = transistor_walk(header, netlist, folder)
+    levels = transistor_transfer(header, netlist, folder)
     error, code = transfer_error(model_transfer(folder), levels)
 
     print(f"transistor_fs_v = {levels[-1]:.6f}")

@@ -34,18 +34,21 @@ The model row is a command bench (benches/model_bench.py) that lists brace_array
 |---|---|---|
 | benches/model_sections.sp | brace_core with IOUT held by a meter, transient | I_off and each section alone at 0.6 V (400 ns a state, read as the mean of the last 100 ns); full scale at 0, 0.3, 0.6, 0.9 and 1.2 V, whose least-squares slope is the output conductance; the meter's charge on a 0.1 V step, the core's share of C_out; and the delay from the CLK falling edge to the current's midpoint, turning all sections off and then on, whose mean is latch_delay_ns |
 | benches/model_load.sp | brace_load | R(V) fitted to a DC sweep of 0 to 28 uA, and the load's capacitance from its admittance at 1 MHz |
-| benches/inl.sp | brace_core and brace_load | the transistors' transfer, the walk of the 256 codes that the inl row uses, without mismatch |
+| benches/static.sp | brace_static (brace_core with a 0 V meter in each section's IOUT leg) and brace_load | the transistors' transfer without mismatch, by superposition: each section's current on and off and the load's current, read on slow ramps of the output, give VOUT at each code as the level where the load takes the sum of the sections' currents |
 | benches/model_transfer.sv | brace_top model with the RTL | the model's settled VOUT at each code, clocked in at 1 MS/s and read four periods later |
 
-The figure is the largest difference between the two transfers over the 256 codes, in LSB of the transistors' endpoint line. A gain error counts in full here, because nothing is fitted to the transistors' transfer. The reset is released in time, as in every static bench, and the bench stops with an error where the dump flag is set in either transistor run.
+The figure is the largest difference between the two transfers over the 256 codes, in LSB of the transistors' endpoint line. A gain error counts in full here, because nothing is fitted to the transistors' transfer. Superposition is exact in DC here, because the sections share nothing but IOUT, so one transient of about half a minute stands in for a walk of the 256 codes. The reset is released in time, as in every static bench, and the bench stops with an error where the dump flag is set in either transistor run. It also stops where the up and down ramps of the summed current with every section on are more than 0.001 LSB apart (ramp_split_lsb), the limit that the inl bench's post applies, because a larger split means that the ramp is too fast to read static currents from.
 
 ## Results
 
-Runs of `signoff sim` with the model bench (2026-12-21, the tree of this change, array extracted): build/model-scratch/typ and slow, from a scratch copy of signoff/brace.toml with the bench as it is now committed, and the fast column from `make model-parameters` (the section and load runs alone).
+The typ and slow columns come from `signoff sim signoff/brace.toml model --corner typ,slow -j 2 --out build/model-static` (2026-12-21, the working tree of this change, array extracted, the other cells from their schematics). The fast column is from `make model-parameters` (the section and load runs alone), which this change leaves as it was, so it is kept from the earlier run.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| transfer_error_lsb (limit 0.25) | 0.06275 at code 183 | 0.02140 at code 111 | not a row |
+| transfer_error_lsb (limit 0.25) | 0.06264 at code 176 | 0.01955 at code 112 | not a row |
+| transistors' full scale (V) | 1.198987 | 1.305722 | not run |
+| transistors' LSB (mV) | 4.70191 | 5.12048 | not run |
+| ramp split with every section on (LSB, at most 0.001) | 0.00042 | 0.00035 | not run |
 | unit current, sum of the sections over 255 (nA) | 100.083 | 100.022 | 100.070 |
 | full scale at 0.6 V less the sum of the single sections (LSB) | -0.173 | -0.100 | -0.088 |
 | output resistance at full scale (MOhm) | 79.75 | 123.3 | 126.0 |
@@ -54,12 +57,16 @@ Runs of `signoff sim` with the model bench (2026-12-21, the tree of this change,
 | tau = R_0 C_out (ns) | 52.76 | 62.78 | 42.29 |
 | latch delay, off and on (ns) | 5.51 and 8.27 | 6.23 and 8.02 | 3.60 and 6.32 |
 
-Each run took about 6 minutes for the section run and 11 minutes for the walk at typ, with up to five other simulations on the machine. The CI runs on trees fde5804 and 13e41f5 (2026-12-21) printed the same figures for typ and slow, in 15.0 to 15.6 minutes a run (doc/cpu.md).
+The two corners ran side by side, with other simulations on the machine, and the command took 7.2 minutes. Most of it is the section run (5.9 minutes at typ, 6.2 at slow). The static run took 31 s at typ and 38 s at slow, the load run under a second and the model in Icarus 11 to 12 s. The walk that the bench used before took 14.0 minutes at typ and 12.2 at slow when it was rerun for the comparison below, and 15.0 to 15.6 minutes a run of the whole bench in the CI runs on trees fde5804 and 13e41f5 (CPU time, The runs in CI).
 
-At typ the model's transfer lies above the transistors' by up to 0.063 LSB at mid-scale and 0.046 LSB at full scale. Two things make it up, both read from the runs above:
+To find where the change in transfer_error_lsb comes from, the old walk (benches/inl.sp, composed as the bench composed it) was rerun on the header and cells of the runs above, in build/model-walk (2026-12-21). Against the same model transfer it still gives 0.06275 LSB at code 183 at typ and 0.02140 LSB at code 111 at slow, so the whole change is on the transistors' side. The walk reads each code 400 ns after its move, while the bias is still settling from that move. At the first code of each group of 16, right after a carry into a unary section, the walk reads up to 0.009 LSB (typ) and 0.006 LSB (slow) above the static level. The excess decays over the following codes, and at the last code of each group the walk reads low, by 0.0004 LSB near code 0 up to 0.0044 LSB at full scale (typ, 0.0015 to 0.0070 LSB at slow). At typ, for example, the walk is 0.0079 LSB high at code 176, 0.0034 LSB high at 178 and 0.0008 LSB low at 183. VBP at the reading instant shows the same pattern, standing up to 10 uV (typ) above the codes around it after each move that switches several sections. The static run reads every section at a standstill, so it has no such tail. Its INL is 0.0002 LSB at both corners, against 0.012 (typ) and 0.011 (slow) from the walk, so nearly all of the walk's INL was this tail. Full scale is the last code of a group, so the walk read it 0.004 LSB (typ) and 0.007 LSB (slow) low.
 
-- The bow. The model's own INL is 0.037 LSB against the transistors' 0.012 LSB at typ (0.026 against 0.011 at slow). Its one output conductance is the slope of a line through full scale at 0 to 1.2 V, and the full-scale current falls mostly between 0 and 0.3 V and hardly above, so the line overstates the loss at the upper codes, where VOUT is high.
-- Full scale. The single sections add up to more than full scale at 0.6 V (the superposition row of the table). Each state is read while the current is still falling back from the bias lines' kick: the mean over the last 100 ns of a unary section is about 0.4 nA above its level at the end of the state, which is still about 0.3 nA above the end of a geometric tail fitted to the readings 100 and 200 ns earlier. At typ the superposition figure is -0.173 LSB from the window means, -0.108 from the end levels and -0.063 with the fitted tails. A model built from the fitted tails was rerun on the same walk and gave 0.065 LSB at code 254, so the early reading is not what limits the figure, and we keep the plain window mean. held_level refuses the full-scale states that follow a meter step, because they do not settle as one exponential.
+At typ the worst code moves from 183, where the walk read low, to 176, where it read high, and the figure hardly changes (0.06275 to 0.06264 LSB). At slow the walk read 0.0025 LSB low at code 111, which added to the model's lead there, and the figure drops by 0.0019 LSB to 0.01955 at code 112.
+
+At typ the model's transfer lies above the transistors' by up to 0.063 LSB at code 176 and 0.041 LSB at full scale. Two things make it up, both read from the runs above:
+
+- The bow. The model's own INL is 0.037 LSB against the transistors' 0.0002 LSB at typ (0.026 against 0.0002 at slow). Its one output conductance is the slope of a line through full scale at 0 to 1.2 V, and the full-scale current falls mostly between 0 and 0.3 V and hardly above, so the line overstates the loss at the upper codes, where VOUT is high.
+- Full scale. The single sections add up to more than full scale at 0.6 V (the superposition row of the table). Each state is read while the current is still falling back from the bias lines' kick: the mean over the last 100 ns of a unary section is about 0.4 nA above its level at the end of the state, which is still about 0.3 nA above the end of a geometric tail fitted to the readings 100 and 200 ns earlier. At typ the superposition figure is -0.173 LSB from the window means, -0.108 from the end levels and -0.063 with the fitted tails. A model built from the fitted tails was held against the walk that the bench used then and gave 0.065 LSB at code 254, so the early reading is not what limits the figure, and we keep the plain window mean. held_level refuses the full-scale states that follow a meter step, because they do not settle as one exponential.
 
 ## Yield from the model
 

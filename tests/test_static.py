@@ -115,3 +115,30 @@ def test_static_curves_refuse_a_run_that_stopped_early(tmp_path):
 def test_static_curves_refuse_a_missing_meter(tmp_path):
     with pytest.raises(ValueError, match="i\\(v.xdut.vm7\\) is missing"):
         stimulus.static_curves(static_table(tmp_path / "static.txt", drop="i(v.xdut.vm7)"))
+
+
+# static walk
+
+def test_gray_walk_visits_every_code_once_moving_one_section_a_step():
+    from brace.superposition import code_states
+    order = stimulus.gray_order()
+    assert sorted(order) == list(range(256)) and order[0] == 0
+    states = code_states()[order].astype(int)
+    assert np.all(np.abs(np.diff(states, axis=0)).sum(axis=1) == 1)
+
+
+def test_gray_readings_put_each_reading_at_its_code(tmp_path):
+    starts, ends = stimulus.gray_times()
+    order = stimulus.gray_order()
+    time = np.sort(np.concatenate([[0.0], starts, np.array(ends) - 1e-9, [ends[-1]]]))
+    code_at = np.zeros_like(time)
+    for code, start, end in zip(order, starts, ends):
+        code_at[(time >= start) & (time < end)] = code
+    code_at[-1] = order[-1]
+    table = tmp_path / "walk.txt"
+    table.write_text(" time v(vout)\n" + "".join(f"{t:.12e} {c * 1e-3:.12e}\n" for t, c in zip(time, code_at)))
+    assert np.allclose(stimulus.gray_readings(table), np.arange(256) * 1e-3)
+
+    table.write_text(" time v(vout)\n" + "".join(f"{t:.12e} {c * 1e-3:.12e}\n" for t, c in zip(time[:-10], code_at[:-10])))
+    with pytest.raises(ValueError, match="before the last reading"):
+        stimulus.gray_readings(table)

@@ -1,4 +1,4 @@
-"""INL and DNL over the 256 codes for every mismatch sample of one corner, from an inl run folder (build/runs/linearity-fast-slow_hot)."""
+"""INL and DNL over the 256 codes for every mismatch sample of one corner, from a run of the inl bench (build/datasheet/inl)."""
 
 import argparse
 import sys
@@ -12,17 +12,16 @@ sys.path.insert(0, str(ROOT))
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-# above this the dump flag was set during the walk, and every reading is of a dead DAC
-DUMP_HIGH_V = 0.5
-FIGURES = ("dump_max_v", "inl_max_lsb", "dnl_max_lsb", "lsb_mv")
+FIGURES = ("dump_max_v", "ramp_split_lsb", "inl_max_lsb", "dnl_max_lsb", "worst_code", "lsb_mv", "fullscale_v",
+           "rebuild_error_lsb")
 
 
 def sample(folder):
-    """Endpoint fit of one sample from the inl bench's own post script, checked against the run's figures."""
-    names, figures = rerun_post("benches/inl_post.py", folder, "inl.txt")
+    """Endpoint fit of one sample's static transfer from the bench's own post script, checked against
+    the run's figures."""
+    # the post script refuses a set dump flag and a ramp split over its limit itself
+    names, figures = rerun_post("benches/static_post.py", folder, "static.txt")
     check_recorded(folder, figures, FIGURES)
-    if float(figures["dump_max_v"]) > DUMP_HIGH_V:
-        raise PlotError(f"{folder}: DUMP reached {figures['dump_max_v']} V during the walk, the dump flag was set")
     return names["fit"]
 
 
@@ -57,7 +56,7 @@ def draw(fits, corner, where, run, output):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", default="build/runs/linearity-fast-slow_hot")
+    parser.add_argument("--run", default="build/datasheet/inl")
     parser.add_argument("--corner", default="fast")
     parser.add_argument("--samples", type=int, default=20)
     parser.add_argument("--output", default="doc/plots/inl_dnl_fast.png")

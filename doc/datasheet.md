@@ -117,7 +117,7 @@ The tester takes 20 DC readings of VOUT:
 
 1. Pulse RST_N low with both supplies up, set TEST_EN high, and clock CODE[4:0] = 0 in. Read VOUT with every source off.
 2. For each of CODE[4:0] = 1 to 19, clock the code in and read VOUT with that source alone.
-3. Let VOUT settle fully before each reading. After full scale in particular, the all-off reading must wait for the tail of the 255 LSB fall, because every step is taken from it. The testmode bench reads each state 400 ns after it is set and the all-off state 2 us after full scale, since 400 ns after full scale VOUT still sat 0.21 LSB above code 0 (doc/notes, sim-testmode-walk).
+3. Let VOUT settle fully before each reading. After full scale in particular, the all-off reading must wait for the tail of the 255 LSB fall, because every step is taken from it. The testmode walk (runs/brace-long.toml) read each state 400 ns after it was set and the all-off state 2 us after full scale, since 400 ns after full scale VOUT still sat 0.21 LSB above code 0 (doc/notes, sim-testmode-walk).
 
 Each source's step is its reading less the all-off reading. Code k is rebuilt as the all-off reading plus the steps of U1 to U(k >> 4) and of the binary sections set in k & 15. For example, code 129 (1000 0001) is the all-off reading plus the steps of U1 to U8 and B0, and code 255 is the all-off reading plus all 19 steps.
 
@@ -125,28 +125,30 @@ INL comes from an endpoint fit of the 256 rebuilt levels. The line runs through 
 
 ### Worked example
 
-Sample 14 of the testmode run at typ, which had the largest rebuild error of its 20 samples, read the following (VOUT in mV, from its table build/runs/linearity-testmode/spec/testmode/typ_sample_14/testmode.txt):
+Sample 13 of the static run at typ, which had the largest rebuild error of its 20 samples, gives the following test-mode levels (VOUT in mV, rows 256 to 275 of build/runs/static-typ-slow/spec/inl/typ_sample_13/static_levels.txt). The bench does not step through them as a tester would. Each is the settled level of its state, solved from the same section curves as the codes (doc/measurements.md, Static transfer by superposition).
 
 | Reading | VOUT (mV) | Step (mV) |
 |---|---|---|
-| all off | -0.0053 | |
-| U1 | 74.9860 | 74.9913 |
-| U2 | 74.9910 | 74.9963 |
-| U3 | 75.2862 | 75.2915 |
-| U4 | 74.9946 | 74.9999 |
-| U5 | 74.9248 | 74.9301 |
-| U6 | 74.7174 | 74.7227 |
-| U7 | 75.1129 | 75.1182 |
-| U8 | 74.8172 | 74.8225 |
-| U9 to U15 | 74.8291 to 75.1232 | 74.8344 to 75.1285 |
-| B0 | 4.7897 | 4.7950 |
-| B1 | 9.2686 | 9.2739 |
-| B2 | 18.7173 | 18.7226 |
-| B3 | 37.2416 | 37.2469 |
+| all off | 0.0007 | |
+| U1 | 77.0966 | 77.0959 |
+| U2 | 76.9745 | 76.9738 |
+| U3 | 76.7285 | 76.7278 |
+| U4 | 76.8974 | 76.8967 |
+| U5 | 76.8935 | 76.8929 |
+| U6 | 77.1028 | 77.1022 |
+| U7 | 77.0655 | 77.0649 |
+| U8 | 77.0710 | 77.0704 |
+| U9 to U15 | 76.5102 to 77.2037 | 76.5096 to 77.2030 |
+| B0 | 4.8160 | 4.8154 |
+| B1 | 9.6252 | 9.6246 |
+| B2 | 19.2470 | 19.2464 |
+| B3 | 38.2824 | 38.2818 |
 
-Code 129 rebuilds to -0.0053 + 599.8724 (U1 to U8) + 4.7950 (B0) = 604.6621 mV. Code 255, the all-off reading plus all 19 steps, rebuilds to 1195.0111 mV, so the LSB is 4.6863 mV and the line passes code 129 at 604.5324 mV. INL at code 129 is then (604.6621 - 604.5324) / 4.6863 = +0.02768 LSB. The direct walk of the same sample read 604.1700 mV at code 129 and 1194.0007 mV at code 255, an INL of +0.03115 LSB at code 129 in its own fit. Each fit takes out the gain of its curve, so the 1.0 mV between the two full scales does not enter. Over all 256 codes the two INL curves differ by at most 0.01841 LSB (at code 160), against the row's 0.3 LSB.
+Code 129 rebuilds to 0.0007 + 615.8246 (U1 to U8) + 4.8154 (B0) = 620.6406 mV, summed before rounding. Code 255, the all-off reading plus all 19 steps, rebuilds to 1226.3123 mV, so the LSB is 4.8091 mV and the line passes code 129 at 620.3701 mV. INL at code 129 is then (620.6406 - 620.3701) / 4.8091 = +0.05625 LSB. The static transfer of the same sample (rows 0 to 255 of the same file) is 620.6405 mV at code 129 and 1226.3144 mV at code 255, an INL of +0.05602 LSB at code 129 in its own fit. Each fit takes out the gain of its curve, so the 0.0021 mV between the two full scales does not enter. Over all 256 codes the two INL curves differ by at most 0.00025 LSB (at code 144), against the row's 0.3 LSB. The figures above come from that file through brace.testmode and brace.linearity.
 
-The testmode walk drives the section bits from a decoder in the bench, in place of brace_logic. The logic's test-mode decoding is covered by the function row, which runs test codes 1, 16, 19 and 25 through the logic on kit cells, and by the logic_bench row, which runs all 32 test-mode states on the RTL and on the kit-cell netlist around the model and checks SEL and the output in each (doc/logic.md, Logic bench).
+Both transfers come from the same DC curves, so what separates them is the bend of the load and the dependence of the sections' currents on the output voltage. A source alone is read near 77 mV, while at a code it works into that code's level. The testmode walk, which read each code and each source's state 400 ns after the move, gave 0.01841 LSB on its worst sample (sample 14, build/runs/linearity-testmode, 2026-12-20). At that instant the bias lines were still settling from the move (doc/model.md, Results), so the static figure holds for settled readings, which is why step 3 asks for them.
+
+The static bench holds the section bits itself and takes the test states from the sections' curves, and the testmode walk drove the bits from a decoder in the bench, so neither runs brace_logic. The logic's test-mode decoding is covered by the function row, which runs test codes 1, 16, 19 and 25 through the logic on kit cells, and by the logic_bench row, which runs all 32 test-mode states on the RTL and on the kit-cell netlist around the model and checks SEL and the output in each (doc/logic.md, Logic bench).
 
 ## Model for chip-level simulation
 
@@ -166,7 +168,7 @@ For the logic at gate level, build/logic/brace_logic.v (`make logic`) takes the 
 
 VOUT and IOUT are stepped every nanosecond. A chip simulation that only reads settled levels can set `defparam INSTANCE.analog.TICK_NS = 10.0`, as the project's benches do. Each step is computed from the time since the switches moved, so the levels stay the same to the last digit while the model's part of the run takes about a fifth of the time (doc/notes, model-icarus).
 
-The model's parameters from its bench (typ and slow) and from `make model-parameters` (fast), all on 2026-12-21 with the array extracted:
+The model's parameters from its bench (typ and slow, build/model-static) and from `make model-parameters` (fast), all on 2026-12-21 with the array extracted:
 
 | Parameter | typ | slow | fast |
 |---|---|---|---|
@@ -177,7 +179,7 @@ The model's parameters from its bench (typ and slow) and from `make model-parame
 | C_out, load and core (fF) | 1122.6 | 1226.0 | 1008.8 |
 | R_0 C_out (ns) | 52.76 | 62.78 | 42.29 |
 | Latch delay, mean of turning off and on (ns) | 6.89 | 7.12 | 4.96 (3.60 off, 6.32 on) |
-| Transfer against the transistors' walk (model row, LSB) | 0.06275 at code 183 | 0.02140 at code 111 | not run |
+| Transfer against the transistors' static transfer (model row, LSB) | 0.06264 at code 176 | 0.01955 at code 112 | not run |
 
 The model covers the static transfer without mismatch, to within the model row's figure of the transistors at the same corner, the first-order step, the latch timing, reset and test mode. Several things are not in it. The glitch against the step's direction (3.2 to 6.6 LSB) and the bias lines' kick and drift after a step are missing, so its settling time is not the settling row's figure. It has no supply, IREF or power pins and no power-up dump flag, so a chip simulation with it can't show a missing RST_N pulse after power-up or a loss of VDDL. Mismatch enters only through the yield bench below, which draws the units' errors itself. One file holds one corner, at that corner's supplies and temperature.
 
@@ -191,7 +193,7 @@ The unit array as drawn, from build/layout/brace_array.gds by layout/picture.py 
 
 ![INL and DNL over the 256 codes, 20 mismatch samples at fast](plots/inl_dnl_fast.png)
 
-INL and DNL of the 20 mismatch samples at fast, the worst corner by INL, drawn by doc/plots/inl_dnl.py from build/runs/linearity-fast-slow_hot. The script reruns the inl bench's post script on each sample's table and refuses a sample whose figures do not read exactly as the run printed them. The worst sample is 19, at 0.19499 LSB.
+INL and DNL of the static transfer of the 20 mismatch samples at fast, the worst corner by INL, drawn by doc/plots/inl_dnl.py from build/runs/static-fast-slow_hot (`signoff sim signoff/brace.toml inl --corner fast,slow_hot --samples 20 -j 5 --out build/runs/static-fast-slow_hot`, 2026-12-21, working tree on 5178699, array extracted). The script reruns the static bench's post script on each sample's table and refuses a sample whose figures do not read exactly as the run printed them, or that the post script refuses itself (a set dump flag, or up and down ramps more than 0.001 LSB apart). The worst sample is 19, at 0.19253 LSB at code 108. The walk in time of the same seeds (build/runs/linearity-fast-slow_hot, 2026-12-20) also had sample 19 worst, at 0.19499 LSB. `make datasheet-inl` runs the 20 samples at fast alone into build/datasheet/inl, which is where `make plot-inl` looks.
 
 ![Full-scale steps at slow_hot](plots/settling_slow_hot.png)
 
@@ -203,7 +205,7 @@ Full-scale current against the IOUT voltage from 0 to 1.2 V at slow, drawn by do
 
 ![Histogram of the model's largest |INL| over 2,000 mismatch draws at fast](plots/model_yield.png)
 
-The model's INL yield at fast, drawn by doc/plots/model_yield.py from build/runs/model-yield (`make model-yield`, 2026-12-21). The unit's sigma(I)/I was 0.9974%, from the Monte Carlo of 200 brace_unit instances at fast (the sizing tool gives 0.9992%). Each of the 2,000 draws (seed 20261221) gives every unit its own error and reads the settled VOUT at all 256 codes. The largest |INL| averaged 0.14345 LSB, its 99.9th percentile was 0.31166 LSB and the worst draw 0.31730 LSB, so 100.00% of the draws were within 0.5 LSB. With none of 2,000 draws beyond 0.5 LSB the yield is above about 99.85% at 95% confidence. The draws therefore support the sizing's 99.9% target but do not prove it. The 20 mismatch samples on transistors at fast (`make linearity`, 2026-12-20) averaged 0.1419 LSB with a worst of 0.195 LSB, and 87.6% of the model's draws are at or below that worst. The draws hold the units' random mismatch only. Gradients, bias and switch mismatch and the wiring of the extraction are in the transistor samples alone.
+The model's INL yield at fast, drawn by doc/plots/model_yield.py from build/runs/model-yield (`make model-yield`, 2026-12-21). The unit's sigma(I)/I was 0.9974%, from the Monte Carlo of 200 brace_unit instances at fast (the sizing tool gives 0.9992%). Each of the 2,000 draws (seed 20261221) gives every unit its own error and reads the settled VOUT at all 256 codes. The largest |INL| averaged 0.14345 LSB, its 99.9th percentile was 0.31166 LSB and the worst draw 0.31730 LSB, so 100.00% of the draws were within 0.5 LSB. With none of 2,000 draws beyond 0.5 LSB the yield is above about 99.85% at 95% confidence. The draws therefore support the sizing's 99.9% target but do not prove it. The 20 mismatch samples on transistors at fast (`make linearity`, 2026-12-20) averaged 0.1419 LSB with a worst of 0.195 LSB, and 87.6% of the model's draws are at or below that worst. The static transfer of the same seeds (build/runs/static-fast-slow_hot) averaged 0.1407 LSB with a worst of 0.193 LSB, and the share of draws at or below that has not been recomputed. The draws hold the units' random mismatch only. Gradients, bias and switch mismatch and the wiring of the extraction are in the transistor samples alone.
 
 ## Results against the specification
 
@@ -216,18 +218,23 @@ The runs behind the figures:
 | linearity | `signoff sim runs/brace-long.toml inl --corner fast,slow_hot -j 3 --out build/runs/linearity-fast-slow_hot`, a part of what `make linearity` runs | 2026-12-20 | f545a18 |
 | linearity, slow | `signoff sim runs/brace-long.toml inl --corner slow -j 2 --out build/runs/linearity-slow`, stopped after samples 1, 2, 5 and 6 had ended | 2026-12-20 | f545a18 |
 | linearity, testmode | `signoff sim runs/brace-long.toml testmode --corner typ -j 3 --out build/runs/linearity-testmode` | 2026-12-20 | f545a18 |
-| model | `signoff sim` of the model bench at typ and at slow, from a copy of signoff/brace.toml with the bench (build/model-scratch/typ and build/model-scratch/slow) | 2026-12-21 | working tree on f08ff15 |
+| static, fast and slow_hot | `signoff sim signoff/brace.toml inl --corner fast,slow_hot --samples 20 -j 5 --out build/runs/static-fast-slow_hot` | 2026-12-21 | working tree on 5178699 |
+| static, typ and slow | `signoff sim signoff/brace.toml inl --corner typ,slow --samples 20 -j 5 --out build/runs/static-typ-slow` | 2026-12-21 | working tree on 5178699 |
+| model, static | `signoff sim signoff/brace.toml model --corner typ,slow -j 2 --out build/model-static` | 2026-12-21 | working tree of the static bench (doc/model.md, Results) |
+| model | `signoff sim` of the model bench at typ and at slow, from a copy of signoff/brace.toml with the bench (build/model-scratch/typ and build/model-scratch/slow), against the walk | 2026-12-21 | working tree on f08ff15 |
 | logic | `signoff sim` of the logic bench, from a copy of signoff/brace.toml with the bench (build/logic-scratch/run) | 2026-12-21 | working tree on f08ff15 |
 | flow | `make flow` (build/flow), and `signoff sim` of the flow bench from a copy of signoff/brace.toml with the same figures | 2026-12-21 | working tree on f08ff15 |
 | model yield | `make model-yield` (build/runs/model-parameters and build/runs/model-yield) | 2026-12-21 | working tree on f08ff15 |
 
-The model, logic and flow benches were added to signoff/brace.toml after the two CI runs of 2026-12-20. The CI runs on fde5804 and 13e41f5 gave exactly the figures of the runs named here for them: 0.06275 and 0.02140 LSB for the model, 0 and 0 for the logic, and 0 violations with 1.0605 ns and 0.2380 ns for the flow.
+The model, logic and flow benches were added to signoff/brace.toml after the two CI runs of 2026-12-20. The CI runs on fde5804 and 13e41f5 gave exactly the figures of the model, logic and flow runs above: 0.06275 and 0.02140 LSB for the model against the walk, 0 and 0 for the logic, and 0 violations with 1.0605 ns and 0.2380 ns for the flow. The model row now compares with the static transfer, and the inl and testmode rows moved into signoff/brace.toml on the static bench. No CI run has been made with these changes, so the figures of those three rows come from the two static runs and the model, static run.
+
+The linearity runs are the walks in time, kept as recorded history and for comparison. Their benches are now inl_walk and testmode_walk in runs/brace-long.toml (`make linearity`).
 
 The figures come from four kinds of netlist:
 
 | Source | What is simulated | Rows and figures |
 |---|---|---|
-| Array extracted | transistors, with the unit array from the C-only extraction of its drawn layout and every other analog block from its schematic. Every deck that includes brace_core is of this kind. | function_typ, function, inl, fullscale, compliance, settling, power, testmode, alternating_settle, the transistor side of the model row, the power-sequencing runs, and the INL, settling and compliance plots |
+| Array extracted | transistors, with the unit array from the C-only extraction of its drawn layout and every other analog block from its schematic. Every deck that includes brace_core, or brace_static (brace_core with a 0 V meter in each section's leg), is of this kind. | function_typ, function, inl, fullscale, compliance, settling, power, testmode, alternating_settle, the transistor side of the model row, the power-sequencing runs, and the INL, settling and compliance plots |
 | Schematic | transistors, schematic netlists only | latch_delay, whose bench holds brace_clock, the 19 latches and one switch pair but no brace_core |
 | Model | model/brace_top.sv in Icarus | the model side of the model row, the yield histogram, and the expected outputs of the logic rows |
 | Logic | brace_logic as RTL and as its netlist of the kit's standard cells. The function and power rows also run the kit-cell netlist on transistors. The flow rows time the placed and routed block with the kit's slow and fast Liberty and the flow's own RC extraction. | logic_bench, logic_reset, flow_route, flow_setup, flow_hold |
@@ -238,14 +245,14 @@ The signoff tables print the rows with an extracted array as met "on the schemat
 |---|---|---|---|---|---|---|---|---|
 | function_typ | at most 0.5 LSB, typ | 0.0622 LSB | | | | logic on kit cells, array extracted | CI | met |
 | function | at most 0.5 LSB | 0.0622 LSB | 0.0593 LSB | 0.0759 LSB | 0.0509 LSB | logic on kit cells, array extracted | CI | met |
-| inl | at most 1.0 LSB, 20 samples | not walked with the inl deck | 0.17253 LSB, 4 of 20 samples | 0.17982 LSB, 20 samples | 0.19499 LSB, 20 samples | array extracted | linearity, linearity slow | pending |
+| inl | at most 1.0 LSB, 20 samples | 0.18542 LSB, 20 samples | 0.18816 LSB, 20 samples | 0.17924 LSB, 20 samples | 0.19253 LSB, 20 samples | array extracted | both static runs | met |
 | inl_stretch | at most 0.5 LSB, 20 samples | as inl | as inl | as inl | as inl | array extracted | as inl | stretch, gates nothing |
 | fullscale | 24.735 to 26.265 uA | 25.507 uA | 25.498 uA | 25.501 uA | 25.513 uA | array extracted | CI | met |
 | compliance | at most 0.25 LSB, slow | | 0.072528 LSB | | | array extracted | CI | met |
 | settling | at most 500 ns | 349.50 ns | 425.33 ns | 429.09 ns | 282.27 ns | array extracted | CI | met |
 | power | at most 220 uW, typ | 125.416 uW | | | | logic on kit cells, array extracted | CI | met |
-| testmode | at most 0.3 LSB, 20 samples at typ | 0.01841 LSB, worst of 20 | | | | array extracted, bench decoder for the logic | linearity, testmode | pending |
-| model | at most 0.25 LSB, typ and slow | 0.06275 LSB (code 183) | 0.02140 LSB (code 111) | | | model against the transistors, array extracted | model | met |
+| testmode | at most 0.3 LSB, 20 samples at typ | 0.00025 LSB, worst of 20 | | | | array extracted, section bits held by the bench | static, typ and slow | met |
+| model | at most 0.25 LSB, typ and slow | 0.06264 LSB (code 176) | 0.01955 LSB (code 112) | | | model against the transistors' static transfer, array extracted | model, static | met |
 | logic_bench | 0 failures | 0 of 1701 checks on the RTL, 0 of 1701 on the kit-cell netlist | | | | RTL and kit-cell netlist around the model | logic | met |
 | logic_reset | 0 unknown outputs | 0 on the RTL, 0 on the kit-cell netlist | | | | as logic_bench | logic | met |
 | flow_route | 0 violations | 0 | | | | placed and routed logic | flow | met |
@@ -256,17 +263,17 @@ The signoff tables print the rows with an extracted array as met "on the schemat
 
 The logic and flow rows have no analog corner, and signoff lists them under typ. The flow's slacks are the worst of two OpenROAD sessions, one with the kit's slow Liberty (1.08 V, 125 C) and one with its fast Liberty (1.32 V, -40 C). The worst setup path is the release of RST_N at a SEL register and the worst hold path its removal at a CODE register (doc/flow.md, Results).
 
-The model row compares the model's settled VOUT at every code with the transistors' walk of the 256 codes at the same corner, without mismatch, in LSB of the transistors' endpoint line, so a gain error counts in full. The model lies above the transistors by up to 0.063 LSB at typ, most of it from section currents read while the bias lines still settle (doc/model.md, Results).
+The model row compares the model's settled VOUT at every code with the transistors' static transfer at the same corner, without mismatch, in LSB of the transistors' endpoint line, so a gain error counts in full. The model lies above the transistors by up to 0.063 LSB at typ (code 176). Its own bow and a full scale taken from section currents read while the bias lines still settle make up most of it (doc/model.md, Results). Against the walk of the 256 codes that the row used before, the same model read 0.06275 LSB at code 183 at typ and 0.02140 LSB at code 111 at slow.
 
-The inl row has no figure at typ from the inl deck. The testmode walk runs the 256 codes too, and its direct INL was 0.06326 to 0.18766 LSB over its 20 samples at typ. At slow, samples 3 and 4 stopped at the reset release with the walk's old timing. With the current walk, scratch copies of them read 0.14931 and 0.11255 LSB (doc/runs.md, INL and test-mode rebuild). Without mismatch the eight crossed corners read 0.010 to 0.033 LSB.
+The inl and testmode figures come from the static transfer by superposition, one static run a sample (doc/measurements.md, Static transfer by superposition). Sample 19 was the worst at every corner, at 0.18542 LSB at typ, 0.18816 LSB at slow, 0.17924 LSB at slow_hot and 0.19253 LSB at fast. The means over the 20 samples were 0.1238, 0.1355, 0.1114 and 0.1407 LSB, and the worst DNL was 0.1356, 0.1427, 0.1257 and 0.1472 LSB, each in sample 10. The up and down ramps with every section on were at most 0.00022 LSB apart at typ, slow and slow_hot and 0.00051 LSB at fast, against the 0.001 LSB that the post allows, and DUMP read 0.0000 V in every sample. The rebuild error was 0.00018 to 0.00025 LSB at typ (0.00025 in samples 13, 17 and 20, sample 13 the largest before rounding). The testmode row runs the same deck with the same seeds at typ, so its figure is the inl run's rebuild_error_lsb there.
 
-### Pending rows
+The walks in time are kept for comparison (doc/runs.md, INL and test-mode rebuild). They read 0.19499 LSB at fast and 0.17982 LSB at slow_hot (sample 19 at both), 0.17253 LSB over 4 samples at slow, and a direct INL of 0.06326 to 0.18766 LSB over the testmode walk's 20 samples at typ, where the static run reads 0.06483 to 0.18542 LSB. Sample by sample, the static figures differ from the walk's by -0.012 to +0.006 LSB at fast and -0.015 to +0.007 LSB at slow_hot. The walk read each code 400 ns after its move, while the bias lines still settled, and without mismatch that tail is nearly all of the walk's INL (0.012 LSB at typ against 0.0002 LSB from the static transfer, doc/model.md, Results). The eight crossed corners were walked without mismatch, at 0.010 to 0.033 LSB, and have not been run on the static bench.
 
-Two rows stand in signoff/pending, so the macro's sign-off ends SIGNOFF OPEN:
+A project row, static_walk, holds the superposition against a walk of the 256 codes in time on the same netlist and mismatch sample, code by code, with a limit of 0.01 LSB on two samples at typ. Its figures are not in this datasheet yet.
 
-| Row | Why it is pending |
-|---|---|
-| inl, testmode | no bench in CI. A DC sweep through the latches is out of reach after three recorded attempts (doc/notes, sim-dc-sweep-attempts), and the walk in time takes 10 to 17 minutes a sample on the extracted array, about 17 core-hours for the inl row's 80 samples. Both benches run in runs/brace-long.toml (`make linearity`), and the best figures above come from those runs of 2026-12-20. The inl row has not been walked at typ, or with all 20 samples at slow. |
+### Open rows
+
+signoff/pending lists no row. The inl and testmode rows stood there until the static bench came in, because they had no bench in CI. A DC sweep through the latches was out of reach after three recorded attempts (doc/notes, sim-dc-sweep-attempts), and the walk in time takes 10 to 17 minutes a sample on the extracted array, about 17 core-hours for the inl row's 80 samples. The static bench took 40 to 80 s of wall time a sample in the static runs, with five samples at a time, so both rows now run in CI. Both are met at every corner and in every sample of those runs, the inl row at 0.19253 LSB at worst against its 1.0 LSB (and the stretch goal's 0.5 LSB), and the testmode row at 0.00025 LSB against its 0.3 LSB.
 
 The model's yield figures support the sizing's INL target at fast with 2,000 draws of the units' mismatch, but they are not the inl row, which wants 20 transistor samples at each of four corners.
 
@@ -275,8 +282,8 @@ The model's yield figures support the sizing's INL target at fast with 2,000 dra
 | Command | What it does |
 |---|---|
 | `make plots` | redraws every plot in doc/plots from its run folder, and fails naming the target that makes a missing folder |
-| `make datasheet-runs` | runs the settling bench at slow_hot and the compliance bench at slow into build/datasheet, about 5 minutes and 1 minute on one core each |
+| `make datasheet-runs` | runs the inl bench's 20 samples at fast (`make datasheet-inl`), the settling bench at slow_hot and the compliance bench at slow into build/datasheet, about a minute a sample, 5 minutes and 1 minute on one core each |
 | `make model-yield` | runs the model's parameters at fast, the unit's Monte Carlo and the 2,000 draws into build/runs, and draws the histogram |
-| `make plots LINEARITY_RUN=build/runs/linearity` | draws the INL plot from the folder that `make linearity` writes |
+| `make plot-inl LINEARITY_RUN=build/runs/static-fast-slow_hot` | draws the INL plot from another run of the inl bench that holds the 20 samples at fast |
 
 A plot script exits non-zero, with the reason, on a missing folder or table, a table that the bench's post script refuses, a set dump flag, or figures that do not read as the run printed them, so it never draws a plot from data that the run did not give.

@@ -14,6 +14,12 @@ The benches' post scripts, the tests and the datasheet take INL, settling time a
 | `brace.testmode.rebuild_levels(readings)` | the 256 levels rebuilt from the 20 readings |
 | `brace.testmode.rebuild_inl(readings)` | `Linearity` of the rebuilt levels |
 | `brace.testmode.rebuild_error_lsb(readings, levels)` | largest abs(INL difference) against a direct sweep, in LSB |
+| `brace.superposition.Curve(voltage, current, name)` | current against voltage through measured points, a cubic between them, callable at any voltage inside them |
+| `brace.superposition.ramp_mean(voltage_up, current_up, voltage_down, current_down, name)` | the mean of an up and a down ramp as a `Curve`, and the largest difference between the two in amperes |
+| `brace.superposition.solve(load, on, off, states, label)` | VOUT for each row of `states` (M by 19, True where a section is on) |
+| `brace.superposition.static_transfer(load, on, off)` | VOUT at the 256 codes and at the 20 test-mode readings |
+| `brace.superposition.code_states()` | the sections on at each code, 256 by 19 |
+| `brace.superposition.reading_states()` | the sections on in each test-mode reading, 20 by 19, in the order of the readings |
 | `brace.readings.read_wrdata(path, *names)` | dict of float arrays, one per column |
 | `brace.model.fit_load(current, vout)` | r_load, r_linear and r_square of R(V) = r_load (1 + r_linear V + r_square V^2) |
 | `brace.model.output_conductance(levels, currents)` | minus the slope of the least-squares line of full-scale current against the held IOUT level |
@@ -33,6 +39,21 @@ The glitch of a step is how far the output first goes the wrong way, beyond the 
 ## Test-mode rebuild
 
 The readings are, in order, every source off, U1 to U15 alone and B0 to B3 alone, which are test-mode codes 0 to 19. Each source's step is its reading less the all-off reading, and code k is rebuilt as the all-off reading plus the steps of U1 to U(k >> 4) and of the binary sections set in k & 15. The rebuilt transfer and the direct sweep each get their own endpoint fit, and the figure is the largest difference between the two INL curves.
+
+## Static transfer by superposition
+
+The static bench gives three kinds of curve, each read on a slow ramp of the voltage across it: the load's current against VOUT, and each section's current into IOUT against the IOUT voltage, once dumping and once on. At a code, VOUT is the voltage where the load takes exactly the sum of the 19 section currents, each from its on or off curve. `solve` finds it for any set of states, and `static_transfer` does so for the 256 codes (`code_states`) and the 20 test-mode readings (`reading_states`).
+
+This is exact in DC because the sections meet only at IOUT. Each has its own units, cascodes, switch pair and latch, the bias lines drive only gates, and the dump side goes to VSS. A section's current therefore depends on its own state and the IOUT voltage alone, and a curve read with every other section in some other state holds at every code. With a 47 kOhm resistor as the load and ideal sources of 100 nA a unit, for example, code 129 solves to 129 x 100 nA x 47 kOhm = 606.3 mV.
+
+The curves are cubic splines through the ramp's points, and a `Curve` refuses a voltage outside its points rather than extrapolate. `solve` evaluates every curve on the union of their points over the range that all of them cover. The load current less the section currents must be negative at the bottom of that range and positive at the top, and must change sign once, so each level is bracketed between two points and halved down to 1e-13 V. Where codes or readings fail, the message names the first of them and how many more there are. The following are refused:
+
+- curves that start above code 0 or end below full scale, so that a level is not bracketed
+- a load whose current stops rising with voltage anywhere along its curve (checked at 8 points per interval), and more than one crossing
+- fewer than 4 points, a repeated voltage, NaN or infinite values, and up and down ramps that share no voltage range
+- any count other than 19 on curves, 19 off curves and 19 columns of states
+
+The ramps charge the capacitance at the node, so a ramp's current carries C dV/dt, which changes sign between the up and the down ramp. `ramp_mean` takes the mean of the two, which cancels it, and returns their largest difference, which is 2 C dV/dt plus any hysteresis. The static bench takes that difference for the summed current with every section on, in LSB of full-scale current, and refuses a run where it exceeds 0.001 LSB (ramp_split_lsb), because a larger split means the ramp is too fast for a static reading. Points of the two ramps closer than a millionth of the range are merged, because a spline through nearly equal voltages rings.
 
 ## Model against transistors
 

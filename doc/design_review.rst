@@ -21,7 +21,7 @@ The plan was reviewed before design by working concrete failing cases through it
      - Unit sigma underestimated: the paper's pair formula used for single devices, no width and length draws, matching taken at the wrong overdrive.
      - serious
      - The sizing tool uses the kit's per-device A_VT and A_beta, adds the 3 nm width and length draws, and takes matching at fast and -40 C.
-     - pytest hand cases and a seeded Monte Carlo of 200 units on the kit (0.997% against the tool's 0.999% at fast). The inl rows with 20 samples run outside CI (row 2.10).
+     - pytest hand cases and a seeded Monte Carlo of 200 units on the kit (0.997% against the tool's 0.999% at fast). The inl row's 20 samples at each of four corners run in CI by superposition (rows 3.1 and 3.2).
    * - 3
      - The source needs L of 15 to 35 um, beyond the model's 10 um.
      - serious
@@ -80,8 +80,8 @@ The plan was reviewed before design by working concrete failing cases through it
    * - 14
      - The INL and test-mode benches cross a fold of the latch at every section flip, about 1,500 Newton iterations of the whole core each, so a sample takes hours against the plan's 60 s.
      - serious
-     - The latch now has no loop while transparent (row 2.1), but a DC sweep of the core is still out of reach (row 2.10); the benches walk the codes in time, about 9 minutes a run on the extracted array.
-     - The inl and testmode rows stand in signoff/pending; doc/cpu.md gives the cost.
+     - The latch now has no loop while transparent (row 2.1), but a DC sweep of the core is still out of reach (row 2.10). The inl and testmode rows take the static transfer by superposition, 40 to 80 s a run (rows 3.1 and 3.2), and the walks in time are a recorded run.
+     - inl and testmode rows in CI; doc/cpu.md gives the cost of a run.
    * - 15
      - Found in simulation of the first circuit: every latch shifted CLK itself, sinking its shifter's charge into the one CLK driver. At slow the 19 sources lifted the driver's low level to 0.25 V and no latch opened.
      - serious
@@ -106,7 +106,7 @@ After the first circuit, the plan was changed for a latch with no loop while tra
      - The first-cut latch is regenerative while transparent, so the INL sweep folds at every section flip and a sample takes 40 minutes; the main figure has never run under mismatch.
      - serious
      - brace_latch has no loop while CLK is low: a shifter against a current-source pull-up, a keeper switched in only while CLK is high, and drivers without an interlock (doc/latch.md). A DC sweep of SEL on one latch moves the gates monotonically, the same up and down within 0.25 mV.
-     - The DC sweep of the core is still out of reach (row 2.10), so the inl and testmode rows stay in signoff/pending with their figures from the walk in time (doc/runs.md).
+     - The DC sweep of the core is still out of reach (row 2.10); the inl and testmode rows run in CI by superposition with their samples (rows 3.1 and 3.2).
    * - 2.2
      - Full scale 1.8% high at typ and 0.47% under the upper limit at fast.
      - serious
@@ -151,7 +151,7 @@ After the first circuit, the plan was changed for a latch with no loop while tra
      - Found in this step: with the fold-free latch, a DC sweep of the core still falls back to gmin stepping at most section flips and comes back with the dump flag set. Most of a flip's 520 Newton iterations go to the latch's 50 nA clamp nodes, and even 53 a flip over 255 flips is above 80 s a sample.
      - serious
      - No fix without several times the clamps' standing current. The benches walk the codes in time with a loose truncation tolerance, about 9 minutes a sample on the extracted array, outside CI (doc/notes, sim-dc-sweep-attempts and sim-walk-tolerance).
-     - inl and testmode rows in signoff/pending, with three recorded attempts; make linearity, of which 64 walks are recorded (20 inl samples at fast and at slow_hot, 4 at slow, testmode's 20 at typ: doc/runs.md).
+     - Three recorded attempts (doc/notes, sim-dc-sweep-attempts); make linearity, of which 64 walks are recorded (20 inl samples at fast and at slow_hot, 4 at slow, testmode's 20 at typ: doc/runs.md). The rows now run in CI by superposition (rows 3.1 and 3.2).
    * - 2.11
      - Found in this step: transients stop with 'timestep too small' at IREF once a time point fails, for example at the bias's reset logic 8 ns after the release in the walk on the extracted array, and at 13.2 us in the function bench without trtol=1.
      - serious
@@ -172,3 +172,43 @@ After the first circuit, the plan was changed for a latch with no loop while tra
      - serious
      - Both taken out: the default gmin stands, and DUMP falls through its switch alone; the sequencing decks set a charge tolerance of 1e-16 in place of the gmin.
      - fullscale (iout_drift_ua printed) and settling rows; the crossed and sequencing runs (doc/runs.md).
+
+Third step: the specification closed by superposition
+-----------------------------------------------------
+
+The third review measured the DC sweep of codes on the extracted core again (300 to 700 Newton iterations a code, with ideal gate drivers too) and moved the static transfer to superposition: each section's current into IOUT on and off, and the load's current, from slow ramps of IOUT, solved at every code. Rows 3.1 to 3.3 are its findings on that change; rows 3.4 and 3.5 belong to the drawn output stage and come with it. Rows 3.6 and 3.7 were found while building this step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 3.1
+     - A nodeset does not release the dump flag. Every .dc starts cold with RST_N high and falls back to gmin stepping, which drops the nodeset, so the flag can come back set and both sweeps read zero.
+     - serious
+     - No .dc of the core. The static run (benches/static.sp) takes its operating point in reset, ramps IOUT there with every section held at the dump, releases the reset in time and ramps again with every section on, all in one transient. Its post fails by name when DUMP is above 0.5 V on the ramps after the release.
+     - inl (80 runs) and testmode (20 runs) rows in CI, each run printing dump_max_v.
+   * - 3.2
+     - CPU: each .dc restarts from a cold operating point, so two sweeps cost 60 to 80 s a sample and CI 38 to 50 minutes.
+     - serious
+     - One operating point and one transient a sample, with one switching event, the release. Each ramp takes 10 ms, and the post refuses a run whose up and down readings with every section on are more than 0.001 LSB apart (0.00018 to 0.00051 LSB in the recorded runs).
+     - doc/cpu.md, one sample at each corner and the CI wall time; ramp_split_lsb in every run.
+   * - 3.3
+     - The cross-check compares two decks whose mismatch draws do not line up, so it fails on bookkeeping instead of coupling.
+     - serious
+     - One netlist, brace_static, is generated from brace_core by brace.static with a meter in each section's leg, and tests/test_static.py holds it to brace_core line by line. The static bench and the static walk instantiate it first and the load second, with every bench device after them. The walk prints each section's current at full scale against its on curve.
+     - static_walk row (two samples at typ, section_error_lsb printed); the bridged-sections test bug made the row fail (doc/runs.md, Static walk).
+   * - 3.6
+     - Found in this step: every section that moves kicks VBC and VBP, which settle in 2 to 3 us, more so at high VOUT. A walk read 400 ns after each move is up to 0.009 LSB off after a carry at typ, and a walk that turns one section a step was up to 0.019 LSB off near full scale after B3 moved.
+     - minor
+     - The static walk holds every code 8 us. The settling bench already takes its final values from 3 us holds with the rest of the tail added. The steps of about 0.05 LSB at the multiples of 16 in the walks' INL plot at fast are each sample's own section mismatch, not this tail: the superposition reads them too (doc/notes, sim-walk-tail).
+     - static_walk row; settling row (hold_tail_lsb printed).
+   * - 3.7
+     - Found in this step: the static run's reset release, after time steps of half a millisecond, stopped with 'timestep too small' at IREF at slow, and a separate turn-off of the sections cost a third of the run.
+     - serious
+     - PWL corners every 10 ns for 300 ns after the release; the off ramps are taken in reset, where the gates sit where a section bit low puts them, and agreed with a turn-off by SEL within 0.5 pA summed over the 19 sections (doc/notes, sim-static-run).
+     - inl and testmode rows with their 100 runs in CI.

@@ -21,7 +21,9 @@ def sample(folder):
     the run's figures."""
     # the post script refuses a set dump flag and a ramp split over its limit itself
     names, figures = rerun_post("benches/static_post.py", folder, "static.txt")
-    check_recorded(folder, figures, FIGURES)
+    # the inl bench prints the post's figures in its command log; a deck with a post, in post.log
+    log = "command.log" if Path(folder, "command.log").is_file() else "post.log"
+    check_recorded(folder, figures, FIGURES, log)
     return names["fit"]
 
 

@@ -80,8 +80,19 @@ def check_recorded(folder, figures, names, log="post.log"):
 
 
 def conditions(folder):
-    """Process, supply and temperature from the title line that signoff writes into run.sp."""
-    run = Path(folder, "run.sp")
+    """Process, supply and temperature from the title line that signoff writes into run.sp, or, for a
+    command bench, from the models, .temp and vdd of its header.spice."""
+    import re
+
+    run, header = Path(folder, "run.sp"), Path(folder, "header.spice")
+    if not run.is_file() and header.is_file():
+        text = header.read_text()
+        process = re.search(r"(?m)^\.lib \S*cornerMOShv\.lib mos_([a-z]+)", text)
+        temp = re.search(r"(?m)^\.temp (\S+)", text)
+        vdd = re.search(r"(?m)^\.param vdd=(\S+)", text)
+        if not (process and temp and vdd):
+            raise PlotError(f"{header}: no hv MOS corner, .temp or vdd")
+        return f"{process[1]}, {vdd[1]} V, {temp[1]} C"
     try:
         title = run.read_text().splitlines()[0]
     except (OSError, IndexError):

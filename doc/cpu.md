@@ -39,15 +39,26 @@ A second whole run of .ci/run on a clean clone of tree c2335aa (2026-12-20, idle
 
 ## One INL sample
 
-The plan asks for one INL sample in 60 s or less on one core, as one .dc sweep of a decoded code source with CLK low, 80 s at most. That is out of reach after three recorded attempts (doc/notes, sim-dc-sweep-attempts, and doc/design_review.rst, row 2.10): even with the fold-free latch, a DC sweep of the core falls back to gmin stepping at most section flips, most of the 520 Newton iterations a flip go to the latch's 50 nA clamp nodes, and the restarts come back with the dump flag set.
+The plan asks for one INL sample in 60 s or less on one core, 80 s at most. A DC sweep of the codes is out of reach (doc/notes, sim-dc-sweep-attempts), and the walk in time took 9.4 minutes at typ on an idle machine. The inl and testmode rows now take the static transfer by superposition, one transient a sample (benches/static.sp): the operating point in reset, two ramps of IOUT with every section held at the dump, the release, and two ramps with every section on. Sample 1 at each corner, run alone in ngspice from its run folder with seven other simulations on the machine (2026-12-21, `/usr/bin/time ngspice -b run.sp` on the decks of build/runs/static-typ-slow and build/runs/static-fast-slow_hot):
 
-The inl and testmode benches therefore walk the codes in time: the decoder ramps the section bits to the next code over 1 ns, and the output is read just before the next move, with a loose truncation tolerance because only the settled levels count (doc/notes, sim-walk-tolerance). One walk of the 256 codes on the extracted array took about 9.4 minutes of CPU at typ on an idle machine, and 10.4 to 17.3 minutes with eight walks on the eight cores (make linearity's runs of 2026-12-20), so the rows' 80 inl runs and 20 testmode runs (about 21 core-hours at that rate) stay outside CI, in runs/brace-long.toml, and both rows stand in signoff/pending. The runs that were made are in doc/runs.md.
+| Corner | CPU time | Newton iterations of the operating point |
+|---|---|---|
+| typ | 45.5 s | 836 |
+| slow | 53.9 s | 1,383 |
+| slow_hot | 44.7 s | 785 |
+| fast | 61.1 s | 1,516 |
+
+Every corner is within the 80 s, and all but fast within the 60 s aimed at. An iteration of the whole core costs about 25 ms, so the operating point in reset takes 20 to 38 s of a run, the transient 15 to 18 s (the release and its corners about 170 time points, the four ramps about 110) and loading the kit's models 6 to 10 s. The operating points were counted in separate runs of the same decks with `op` in place of the transient; attempts to shorten them are in doc/notes, sim-static-run. Inside the sign-off runs of 2026-12-21 that recorded the figures (doc/runs.md, Walks against the static transfer), with five to seven simulations at once, a run took 39 to 80 s from its deck to its log, 54 s in the median.
+
+## The static walk's place in CI
+
+The static_walk row walks the 256 codes in time on the static netlist, holding each code 8 us, and compares the walk with the superposition of the same sample. A walk took 15 minutes with seven other simulations on the machine (2026-12-21), and signoff takes two samples for a row at least. signoff starts the runs in the order of the rows, the locked rows first. As a bench of its own, the walk would have started after the 118 runs of the locked rows, about 26 minutes into the spec check, and ended it after 40 to 45 minutes. The walk therefore runs inside the inl bench, in the inl row's first two samples at typ, which the static_walk row shares (benches/inl_bench.py). Those two runs start with the function runs, and the walk no longer sets the end of the spec check. A walk that fails leaves that run's inl figures standing, and the static_walk row then fails for want of a figure.
 
 ## Runs outside CI
 
 | Run | Circuit | Time a run |
 |---|---|---|
-| inl (make linearity) | brace_core and brace_load, extracted array | about 9.4 min of CPU at typ on an idle machine; 10.4 to 17.3 min at fast and slow_hot with eight walks on the machine |
-| testmode (make linearity) | brace_core and brace_load, extracted array | 11.6 to 15.8 min at typ with eight walks on the machine |
+| inl_walk (make linearity) | brace_core and brace_load, extracted array | about 9.4 min of CPU at typ on an idle machine; 10.4 to 17.3 min at fast and slow_hot with eight walks on the machine |
+| testmode_walk (make linearity) | brace_core and brace_load, extracted array | 11.6 to 15.8 min at typ with eight walks on the machine |
 | sequencing_vdd_first, sequencing_vddl_first (make sequencing) | brace_core and brace_load | see doc/runs.md |
 | alternating_long (make alternating-long) | brace_core and brace_load, extracted array | see doc/runs.md |

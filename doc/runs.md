@@ -62,7 +62,7 @@ The worst corner is slow_hot, where the CI row runs four periods: its last step 
 
 ## INL and test-mode rebuild (make linearity)
 
-The inl and testmode benches walk the codes in time (doc/cpu.md says why), 10.4 to 17.3 minutes a walk on the extracted array with eight walks sharing the machine. `make linearity` runs the rows' own samples and corners, 80 inl walks and 20 testmode walks; these runs made 64 of them, on the netlists of tree f545a18, whose circuits and walk decks are those of cddf0e1 (2026-12-20):
+These walks were the inl and testmode rows' benches until the rows moved to the static transfer by superposition (next section). runs/brace-long.toml keeps them as inl_walk and testmode_walk, and the commands below ran them under their former names, inl and testmode. The walks take 10.4 to 17.3 minutes each on the extracted array with eight walks sharing the machine. `make linearity` runs the rows' own samples and corners, 80 inl walks and 20 testmode walks; these runs made 64 of them, on the netlists of tree f545a18, whose circuits and walk decks are those of cddf0e1 (2026-12-20):
 
 - `signoff sim runs/brace-long.toml inl --corner fast,slow_hot -j 3 --out build/runs/linearity-fast-slow_hot`: 20 samples at fast and 20 at slow_hot;
 - `signoff sim runs/brace-long.toml testmode --corner typ -j 3 --out build/runs/linearity-testmode`: the row's 20 samples at typ;
@@ -77,11 +77,42 @@ The inl and testmode benches walk the codes in time (doc/cpu.md says why), 10.4 
 
 Each sample's inl_max_lsb at fast, samples 1 to 20: 0.07502, 0.12622, 0.15391, 0.11551, 0.12732, 0.17853, 0.12267, 0.15828, 0.19368, 0.17859, 0.15113, 0.16487, 0.08809, 0.13016, 0.12874, 0.11089, 0.17365, 0.10841, 0.19499, 0.15652. At slow_hot: 0.05437, 0.10208, 0.13478, 0.10532, 0.08898, 0.14706, 0.10651, 0.09300, 0.15911, 0.15584, 0.10753, 0.12863, 0.07952, 0.10090, 0.07897, 0.09700, 0.13471, 0.10444, 0.17982, 0.13943. At slow, samples 1, 2, 5 and 6: 0.07238, 0.12147, 0.12273, 0.17253. The testmode rebuild errors at typ, samples 1 to 20: 0.01170, 0.01360, 0.01234, 0.01285, 0.01060, 0.00930, 0.01067, 0.01098, 0.01745, 0.01284, 0.01580, 0.01151, 0.01163, 0.01841, 0.01690, 0.01468, 0.01229, 0.01373, 0.01138, 0.01516. The testmode walk runs the 256 codes too, so its direct INL (0.06326 to 0.18766 LSB over the 20 samples) is an INL figure at typ for those 20 mismatch samples, from the testmode deck rather than the inl deck.
 
-Every finished walk met the inl row's 1.0 LSB and the stretch goal's 0.5 LSB, the worst at 0.195 LSB, and every testmode sample met its 0.3 LSB. The run at fast repeats the earlier walks of its samples 1 to 4 (on tree cddf0e1) to the last digit. Both rows stay in signoff/pending, because they do not run in CI, and the inl row has not been walked at slow and typ with all 20 samples.
+Every finished walk met the inl row's 1.0 LSB and the stretch goal's 0.5 LSB, the worst at 0.195 LSB, and every testmode sample met its 0.3 LSB. The run at fast repeats the earlier walks of its samples 1 to 4 (on tree cddf0e1) to the last digit. The inl walk has not been run at slow and typ with all 20 samples; the rows themselves now run in CI by superposition, with all their samples.
 
 The two walks that stopped at slow, and the crossed walk at sf_cold that stopped at 0.679 us as well (Crossed corners above), stopped 79 ns after the release, after the walk's corners every 2 ns for 60 ns had ended. The walk now keeps its corners for 200 ns after the release, as the function bench does (doc/notes, sim-walk-tolerance). With that walk, scratch copies of samples 3 and 4 at slow ran through and read 0.14931 and 0.11255 LSB, and samples 1 and 2 at slow (`signoff sim runs/brace-long.toml inl --corner slow --samples 2 -j 2` on the new walk) read 0.07240 and 0.12145 LSB against 0.07238 and 0.12147 LSB with the old one, so the longer corners leave the settled levels as they were.
 
 The first circuit's walks at fast (old latch, schematic array, `signoff sim runs/brace-long.toml inl --corner fast --samples 4`) read 0.1448, 0.1957, 0.1242 and 0.1142 LSB for samples 1 to 4, and its testmode walk at typ without mismatch a rebuild error of 0.01653 LSB.
+
+## Walks against the static transfer (recorded cross-check)
+
+The inl and testmode rows now take the static transfer by superposition (benches/static.sp, doc/measurements.md). The same 20 samples at fast and at slow_hot whose walks are recorded above were run by superposition with `signoff sim signoff/brace.toml inl --corner fast,slow_hot --samples 20 -j 5 --out build/runs/static-fast-slow_hot`, and the 20 samples at typ and slow with `signoff sim signoff/brace.toml inl --corner typ,slow --samples 20 -j 5 --out build/runs/static-typ-slow` (2026-12-21, the working tree on 5178699, with seven simulations on the machine). Both decks put the core first among the instances that draw mismatch, so sample N is the same array in both. The walk's figures are those of the INL section above; the testmode walk's rebuild error is beside the static run's at typ, whose test-mode readings come from the same superposition.
+
+| Sample | fast, walk | fast, static | difference | slow_hot, walk | slow_hot, static | difference | testmode at typ, walk | testmode at typ, static |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 0.07502 | 0.07626 | +0.00124 | 0.05437 | 0.05768 | +0.00331 | 0.01170 | 0.00021 |
+| 2 | 0.12622 | 0.12517 | -0.00105 | 0.10208 | 0.09940 | -0.00268 | 0.01360 | 0.00019 |
+| 3 | 0.15391 | 0.15959 | +0.00568 | 0.13478 | 0.13827 | +0.00349 | 0.01234 | 0.00022 |
+| 4 | 0.11551 | 0.11322 | -0.00229 | 0.10532 | 0.09889 | -0.00643 | 0.01285 | 0.00018 |
+| 5 | 0.12732 | 0.13337 | +0.00605 | 0.08898 | 0.08712 | -0.00186 | 0.01060 | 0.00020 |
+| 6 | 0.17853 | 0.17904 | +0.00051 | 0.14706 | 0.14792 | +0.00086 | 0.00930 | 0.00018 |
+| 7 | 0.12267 | 0.12156 | -0.00111 | 0.10651 | 0.10118 | -0.00533 | 0.01067 | 0.00020 |
+| 8 | 0.15828 | 0.15288 | -0.00540 | 0.09300 | 0.09043 | -0.00257 | 0.01098 | 0.00021 |
+| 9 | 0.19368 | 0.18712 | -0.00656 | 0.15911 | 0.15245 | -0.00666 | 0.01745 | 0.00021 |
+| 10 | 0.17859 | 0.16885 | -0.00974 | 0.15584 | 0.14802 | -0.00782 | 0.01284 | 0.00024 |
+| 11 | 0.15113 | 0.14980 | -0.00133 | 0.10753 | 0.10308 | -0.00445 | 0.01580 | 0.00023 |
+| 12 | 0.16487 | 0.16989 | +0.00502 | 0.12863 | 0.13547 | +0.00684 | 0.01151 | 0.00018 |
+| 13 | 0.08809 | 0.08576 | -0.00233 | 0.07952 | 0.06451 | -0.01501 | 0.01163 | 0.00025 |
+| 14 | 0.13016 | 0.12608 | -0.00408 | 0.10090 | 0.08871 | -0.01219 | 0.01841 | 0.00022 |
+| 15 | 0.12874 | 0.13052 | +0.00178 | 0.07897 | 0.07321 | -0.00576 | 0.01690 | 0.00024 |
+| 16 | 0.11089 | 0.09858 | -0.01231 | 0.09700 | 0.08559 | -0.01141 | 0.01468 | 0.00024 |
+| 17 | 0.17365 | 0.17897 | +0.00532 | 0.13471 | 0.13402 | -0.00069 | 0.01229 | 0.00025 |
+| 18 | 0.10841 | 0.11117 | +0.00276 | 0.10444 | 0.10767 | +0.00323 | 0.01373 | 0.00018 |
+| 19 | 0.19499 | 0.19253 | -0.00246 | 0.17982 | 0.17924 | -0.00058 | 0.01138 | 0.00018 |
+| 20 | 0.15652 | 0.15410 | -0.00242 | 0.13943 | 0.13548 | -0.00395 | 0.01516 | 0.00025 |
+
+Sample by sample the largest |INL| moved by -0.0123 to +0.0061 LSB at fast and -0.0150 to +0.0068 LSB at slow_hot. The worst sample is 19 at both corners either way: 0.19253 against 0.19499 LSB at fast and 0.17924 against 0.17982 LSB at slow_hot. The differences come from the walk's reading, which is taken 400 ns after each move while VBC and VBP still settle (doc/notes, sim-walk-tail). The testmode walk's rebuild error of 0.009 to 0.018 LSB was the same reading: the superposition's test-mode readings and direct transfer come from one DC solution and agree within 0.00018 to 0.00025 LSB. At typ and slow the static runs read 0.06483 to 0.18542 LSB and 0.07237 to 0.18816 LSB. Every one of the 80 runs printed dump_max_v of 0.0000 V and a ramp split of at most 0.00051 LSB.
+
+The off currents of these runs are taken in reset, before the release. Fast sample 1 was also run with the reset released first and the sections turned off by their section bits (a scratch copy of the deck, 2026-12-21): the off currents of the two runs agreed within 0.5 pA summed over the 19 sections, 5e-6 LSB, and the two INL curves within 0.00006 LSB at every code.
 
 ## Model parameters and INL yield (make model-yield)
 

@@ -8,4 +8,4 @@ The inl and testmode rows take the static transfer from one transient a sample (
 
 **Crowded points at the turns split the slopes.** The deck compares the up and down ramps with every section on and refuses them more than 0.001 LSB apart. At fast, sample 3 read 0.0014 LSB and a try with a slower first leg below 0.25 V read up to 0.0084 LSB. In both the split sat where a ramp starts or turns: ngspice restarts with short steps there, the current carries its own small transient, and a cubic spline through points a fraction of a millivolt apart with a few pA of noise rings. Points closer than a third of the ramp's step to the one kept before them are now dropped, and the six samples at fast read 0.00037 to 0.00044 LSB.
 
-**The operating point at fast takes 1,600 Newton iterations.** At fast with mismatch the operating point in reset takes about 1,600 iterations (about 40 s), against 260 at typ, 850 at slow and 710 at slow_hot, and the circuit without the array takes 200. Skipping the first Newton pass (`noopiter`, kept), gminfactor 3, 100 and 1,000, itl1 400, nodesets on the bias lines, the reference at 0 or 0.1 uA, IOUT at 0.6 V and the transient operating point (`optran`) each saved at most a third or failed. It is not mended, and it sets the run's time at fast (doc/cpu.md).
+**The operating point takes 800 to 1,500 Newton iterations.** With the deck as it is, the operating point in reset takes 836 iterations at typ, 1,383 at slow, 785 at slow_hot and 1,516 at fast (sample 1 of each, about 25 ms an iteration), half of a run or more. Without mismatch it took 260 at typ, and the circuit without the array takes 200 at fast. Skipping the first Newton pass (`noopiter`, kept), gminfactor 3, 100 and 1,000, itl1 400, nodesets on the bias lines, the reference at 0 or 0.1 uA, IOUT at 0.6 V and the transient operating point (`optran`) each saved at most a third or failed, and section bits held low until 100 ns into the run doubled it at typ (1,674). It is not mended, and it sets most of a run's time (doc/cpu.md).

@@ -35,28 +35,28 @@ In test mode CODE[4:0] = 0 turns every source off, 1 to 15 turn on U1 to U15 alo
 
 ## Results
 
-CI CITREE is the whole run of .ci/run on a clean clone of tree CITREE (CIDATE, `signoff run signoff/brace_array.toml` and `signoff run signoff/brace.toml`, both SIGNOFF PASS, every planted fault caught, CIMINUTES minutes of wall time). Every deck that includes brace_core simulates the unit array from the C-only extraction of its drawn layout (doc/array.md); the other blocks are schematic netlists. The inl and testmode rows take the static transfer by superposition: each section's current into IOUT on and off and the load's current, from slow ramps of one transient a sample, solved at every code (doc/measurements.md). doc/cpu.md gives each run's time, and doc/runs.md the runs outside CI.
+CI 677ec46 is the whole run of .ci/run on a clean clone of tree 677ec46 (2026-12-21, `signoff run signoff/brace_array.toml` and `signoff run signoff/brace.toml`, both SIGNOFF PASS, every planted fault caught, 48.9 minutes of wall time, over the 45 minutes that the plan allows: doc/cpu.md gives the reasons). Every deck that includes brace_core simulates the unit array from the C-only extraction of its drawn layout (doc/array.md); the other blocks are schematic netlists. The inl and testmode rows take the static transfer by superposition: each section's current into IOUT on and off and the load's current, from slow ramps of one transient a sample, solved at every code (doc/measurements.md). doc/cpu.md gives each run's time, and doc/runs.md the runs outside CI.
 
 | Row | Limit | Typical | Worst over the corners run | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| function_typ | at most 0.5 LSB, typ | 0.0622 LSB |  | extracted array, other blocks schematic, logic on kit cells | CI CITREE | met |
-| function | at most 0.5 LSB, every corner | 0.0622 LSB | 0.0759 LSB at slow_hot (0.0593 at slow, 0.0509 at fast) | extracted array, other blocks schematic, logic on kit cells | CI CITREE | met |
-| inl | at most 1.0 LSB, 20 samples at four corners, array extracted | 0.18542 LSB, worst of 20 | 0.19253 LSB at fast, 0.18816 LSB at slow, 0.17924 LSB at slow_hot, each the worst of 20 | extracted array, other blocks schematic | CI CITREE | met |
+| function_typ | at most 0.5 LSB, typ | 0.0622 LSB |  | extracted array, other blocks schematic, logic on kit cells | CI 677ec46 | met |
+| function | at most 0.5 LSB, every corner | 0.0622 LSB | 0.0759 LSB at slow_hot (0.0593 at slow, 0.0509 at fast) | extracted array, other blocks schematic, logic on kit cells | CI 677ec46 | met |
+| inl | at most 1.0 LSB, 20 samples at four corners, array extracted | 0.18542 LSB, worst of 20 | 0.19253 LSB at fast, 0.18816 LSB at slow, 0.17924 LSB at slow_hot, each the worst of 20 | extracted array, other blocks schematic | CI 677ec46 | met |
 | inl_stretch | at most 0.5 LSB (stretch) | as inl | as inl | as inl | as inl | met, gates nothing |
-| fullscale | 24.735 to 26.265 uA | 25.507 uA | 25.498 uA at slow, 25.513 uA at fast: at least 0.75 uA (2.9%) from each limit | extracted array, other blocks schematic | CI CITREE | met |
-| compliance | at most 0.25 LSB, slow |  | 0.0725 LSB at slow | extracted array, other blocks schematic | CI CITREE | met |
-| settling | at most 500 ns, array extracted | 349.5 ns | 429.1 ns at slow_hot | extracted array, other blocks schematic | CI CITREE | met |
-| power | at most 220 uW, typ | 125.42 uW |  | extracted array, other blocks schematic, logic on kit cells | CI CITREE | met |
-| testmode | at most 0.3 LSB, 20 samples at typ | 0.00025 LSB, worst of 20 |  | extracted array, other blocks schematic | CI CITREE | met |
-| model | at most 0.25 LSB, typ and slow | 0.06264 LSB (code 176) | 0.01955 LSB at slow (code 112) | model, against the transistors' static transfer on the extracted array, other blocks schematic (doc/model.md) | CI CITREE | met |
-| logic_bench | 0 failures | 0, over 1701 checks each on the RTL and on the kit-cell netlist |  | model, around the logic's RTL and kit-cell netlist in Icarus (doc/logic.md) | CI CITREE | met |
-| logic_reset | 0 unknown outputs | 0 on the RTL and on the kit-cell netlist |  | as logic_bench | CI CITREE | met |
-| flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 ns | 0 violations; setup slack 1.061 ns, hold slack 0.238 ns, worst of the slow and fast Liberty corners |  | extracted: the placed and routed logic with the flow's own RC (doc/flow.md) | CI CITREE | met |
-| static_walk (project row) | at most 0.01 LSB, two samples at typ | STATICWALK |  | extracted array, other blocks schematic, the same netlist and draws in the walk and the superposition | CI CITREE | met |
-| latch_delay (project row) | at most 20 ns, VDD 3.0 and 3.6 V with VDDL 1.08 and 1.32 V | 6.17 to 8.23 ns | 12.25 ns at slow_hot, VDD 3.0 V, VDDL 1.08 V | schematic | CI CITREE | met |
-| alternating_settle (project row) | at most 500 ns, code alternating 0 and 255 at 2 MS/s, slow_hot |  | 429.1 ns at slow_hot | extracted array, other blocks schematic | CI CITREE | met |
+| fullscale | 24.735 to 26.265 uA | 25.507 uA | 25.498 uA at slow, 25.513 uA at fast: at least 0.75 uA (2.9%) from each limit | extracted array, other blocks schematic | CI 677ec46 | met |
+| compliance | at most 0.25 LSB, slow |  | 0.0725 LSB at slow | extracted array, other blocks schematic | CI 677ec46 | met |
+| settling | at most 500 ns, array extracted | 349.5 ns | 429.1 ns at slow_hot | extracted array, other blocks schematic | CI 677ec46 | met |
+| power | at most 220 uW, typ | 125.42 uW |  | extracted array, other blocks schematic, logic on kit cells | CI 677ec46 | met |
+| testmode | at most 0.3 LSB, 20 samples at typ | 0.00025 LSB, worst of 20 |  | extracted array, other blocks schematic | CI 677ec46 | met |
+| model | at most 0.25 LSB, typ and slow | 0.06264 LSB (code 176) | 0.01955 LSB at slow (code 112) | model, against the transistors' static transfer on the extracted array, other blocks schematic (doc/model.md) | CI 677ec46 | met |
+| logic_bench | 0 failures | 0, over 1701 checks each on the RTL and on the kit-cell netlist |  | model, around the logic's RTL and kit-cell netlist in Icarus (doc/logic.md) | CI 677ec46 | met |
+| logic_reset | 0 unknown outputs | 0 on the RTL and on the kit-cell netlist |  | as logic_bench | CI 677ec46 | met |
+| flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 ns | 0 violations; setup slack 1.061 ns, hold slack 0.238 ns, worst of the slow and fast Liberty corners |  | extracted: the placed and routed logic with the flow's own RC (doc/flow.md) | CI 677ec46 | met |
+| static_walk (project row) | at most 0.01 LSB, two samples at typ | 0.00117 LSB, worse of the two samples (0.00078 in the other), at code 245 |  | extracted array, other blocks schematic, the same netlist and draws in the walk and the superposition | CI 677ec46 | met |
+| latch_delay (project row) | at most 20 ns, VDD 3.0 and 3.6 V with VDDL 1.08 and 1.32 V | 6.17 to 8.23 ns | 12.25 ns at slow_hot, VDD 3.0 V, VDDL 1.08 V | schematic | CI 677ec46 | met |
+| alternating_settle (project row) | at most 500 ns, code alternating 0 and 255 at 2 MS/s, slow_hot |  | 429.1 ns at slow_hot | extracted array, other blocks schematic | CI 677ec46 | met |
 
-In CI CITREE the settling bench also printed each step's glitch against its direction (3.2 to 6.6 LSB over the four corners), the largest VBP and VSWL excursions (1.5 to 2.2 mV and 58.7 to 73.5 mV) and IOUT's Cpar (105.6 to 123.2 fF). The static runs printed a split of at most RAMPSPLIT LSB between the up and down ramps with every section on, against the 0.001 LSB they allow, and DUMP at 0.0000 V on every ramp after the release. The power-sequencing runs kept VOUT at or under 0.323 LSB before the first code at every corner, with VDD ramps of 10 us and 1 ms and with CLK stopped high (doc/runs.md). The walks in time that the inl and testmode rows used before are kept as a recorded run (`make linearity`), and doc/runs.md gives their figures beside the superposition's, sample by sample.
+In CI 677ec46 the settling bench also printed each step's glitch against its direction (3.2 to 6.6 LSB over the four corners), the largest VBP and VSWL excursions (1.5 to 2.2 mV and 58.7 to 73.5 mV) and IOUT's Cpar (105.6 to 123.2 fF). The static runs printed a split of at most 0.00051 LSB between the up and down ramps with every section on, against the 0.001 LSB they allow, and DUMP at 0.0000 V on every ramp after the release. The power-sequencing runs kept VOUT at or under 0.323 LSB before the first code at every corner, with VDD ramps of 10 us and 1 ms and with CLK stopped high (doc/runs.md). The walks in time that the inl and testmode rows used before are kept as a recorded run (`make linearity`), and doc/runs.md gives their figures beside the superposition's, sample by sample.
 
 ## Release
 

@@ -114,6 +114,21 @@ Sample by sample the largest |INL| moved by -0.0123 to +0.0061 LSB at fast and -
 
 The off currents of these runs are taken in reset, before the release. Fast sample 1 was also run with the reset released first and the sections turned off by their section bits (a scratch copy of the deck, 2026-12-21): the off currents of the two runs agreed within 0.5 pA summed over the 19 sections, 5e-6 LSB, and the two INL curves within 0.00006 LSB at every code.
 
+## Static walk
+
+The static_walk row holds the superposition against a walk of the 256 codes in time on the same netlist and mismatch sample: benches/static_walk.sp on brace_static, one section turned on or off a step in Gray order, each code held 8 us, with the time step let grow to 1 us while the output settles (doc/notes, sim-walk-tail). It runs in the inl bench, in the inl row's first two samples at typ (doc/cpu.md, The static walk's place in CI). The runs below used `signoff sim signoff/brace.toml inl --corner typ --samples 2` on the working tree that became 677ec46 (2026-12-21, scratch output folders), with up to seven simulations on the machine.
+
+| Run | Sample | static_error_lsb | at code | section_error_lsb | Walk's time |
+|---|---|---|---|---|---|
+| the tree as it is | 1 | 0.00117 | 245 | 0.00069 (U15) | 15 min |
+| the tree as it is | 2 | 0.00078 | 253 | 0.00101 (U15) | 15 min |
+| tests/faults/sections_bridged.patch applied to a copy, then `make views` | 1 | 0.19928 | 29 | 0.00080 (U15) | 17 min |
+| the same | 2 | 0.19991 | 20 | 0.00089 (U15) | 17 min |
+
+The patch is a deliberate test bug: a 100 MOhm bridge from U2's switch gate to U1's switch source, which couples the two sections in DC. The row failed with it at both samples, 20 times its limit, at codes 20 and 29, where U1 is on and U2 off. The sections' currents at full scale still matched their on curves within 0.0009 LSB, because every section is on there: the row names a coupling by the codes where it misses, and a misalignment of the draws by the sections at full scale. The patch is not a [[fault]] of the CI configuration, because each try costs two walks.
+
+Two earlier walks read worse. A walk in counting order with every carry held 8 us and every other multiple of 8 held 4 us read 0.0055 and 0.0062 LSB and took 20 minutes a sample. A walk in Gray order that read each code 400 ns after its step read 0.013 and 0.018 LSB, near full scale after the steps that moved B3. Letting the time step grow to 2 us in place of 1 us read 0.0021 and 0.0024 LSB in the same time.
+
 ## Model parameters and INL yield (make model-yield)
 
 `make model-yield` (2026-12-21, the tree that added the model) ran the model bench's section and load runs at fast through `signoff sim runs/brace-long.toml model_parameters` (build/runs/model-parameters), the unit's Monte Carlo of 200 instances at fast, and 2,000 mismatch draws of the model (build/runs/model-yield). The unit sigma came out at 0.9974%. The largest |INL| averaged 0.14345 LSB over the draws, its 99.9th percentile was 0.31166 LSB and the worst draw 0.31730 LSB, so all 2,000 draws were within 0.5 LSB (doc/model.md, histogram doc/plots/model_yield.png). The model's parameters at fast were a unit current of 100.070 nA, 126.0 MOhm of output resistance at full scale, R_0 41.920 kOhm, C_out 1008.8 fF and latch delays of 3.60 ns (off) and 6.32 ns (on).

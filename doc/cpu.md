@@ -2,6 +2,31 @@
 
 ## The runs in CI
 
+The whole run of .ci/run on a clean clone of tree 677ec46 (2026-12-21, idle machine, 8 cores, empty HOME) ended SIGNOFF PASS for both configurations, with every planted fault caught, in 48.9 minutes of wall time: the array's configuration about 5 minutes, the macro's spec check 2,530 s (42.2 minutes) and its three faults 105 s. Each run's time, from its folder's first and last file, and when it started, counted from the first run of the spec check:
+
+| Bench | Circuit | Analysis | Runs in CI | Started | Time a run |
+|---|---|---|---|---|---|
+| function | brace_top with the logic on kit cells | 22 us transient | 4 (one a corner) | 0 min | 24.2 min median, 25.5 min at most |
+| inl | brace_static and brace_load | the static run: operating point in reset, four slow ramps of IOUT (benches/static.sp) | 80 (20 samples at four corners) | 0 to 25.1 min | 0.94 min median |
+| inl, with the static walk | as inl, then the walk of the 256 codes in time (benches/static_walk.sp) | as inl, then 2 ms of walk | 2 of the 80 (typ samples 1 and 2) | 0 min | 18.0 min |
+| fullscale, compliance | brace_core | release, 2.5 us or a ramp up and down | 4 and 1 | 25.2 to 25.7 min | 0.67 and 0.96 min |
+| settling | brace_core and brace_load, kit buffers | 8 us transient | 4 | 25.7 to 26.1 min | 5.0 min median, 5.5 at most |
+| power | brace_top with the logic on kit cells | 14 us transient | 1 (typ) | 26.1 min | 12.8 min |
+| testmode | as inl | the static run | 20 (typ) | 26.1 to 31.0 min | 0.95 min median |
+| model | brace_core with IOUT held, brace_load, the static run, the model in Icarus | as before, with the static run in place of the walk | 2 (typ, slow) | 31.3 min | 7.4 min |
+| logic, flow | as before | as before | 1 and 1 | 31.6 min | 0.16 and 1.9 min |
+| alternating | brace_core and brace_load, kit buffers | 9 us transient | 1 (slow_hot) | 31.7 min | 9.4 min |
+| latch | brace_clock, 19 latches and a switch pair | 900 ns transient | 16 | 31.8 to 39.4 min | 2.6 min median |
+
+The runs add up to about 330 core-minutes, and signoff kept the eight cores busy to the end: 330 core-minutes on 8 cores is 41.3 minutes, and the spec check took 42.2. The model runs took 7.4 minutes, against 15 with the walk.
+
+### Against the plan's budgets
+
+- Whole CI under 45 minutes: missed, 48.9 minutes. The static rows added 100 runs of about a minute and two walks of 18 minutes, about 130 core-minutes, against the plan's 50 and 12, and every run took 10 to 20% longer than the same run alone, because eight share the memory. A run of the static bench costs 45 to 61 s of CPU, against the plan's 30 to 60 s, mostly the operating point (below). The walk needs two samples, because signoff takes two at least, where the plan had one. The model bench gave back about 16 core-minutes. Three arrangements were tried: the static walk as a bench of its own, whose runs would have started after every locked row's, about 26 minutes into the spec check, for an end after 44 to 45 minutes of the spec check (a schedule of the measured run times); the walk inside the inl bench, which started it with the first runs but ended the spec check at 42.2 minutes all the same, because the work itself takes 41 minutes on eight cores; and thinner static runs (shorter ramps with the sections off, fewer corners after the release). With fewer points on the ramps the split between their slopes reached 0.00102 LSB at fast, over the 0.001 LSB allowed, and with more points the runs were no faster (16 scratch runs each, 2026-12-21), so they were not kept.
+- No single run over 25 minutes: missed by one run, the function run at fast, 25.5 minutes with the machine full. The same runs took 17.8 to 23.3 minutes in the earlier CI runs below.
+
+### Earlier CI runs
+
 Each run's time inside one whole run of .ci/run on a clean clone (2026-12-20, tree af748fc, 8 cores, idle machine, empty HOME), from the run folder's first and last file. Every ngspice run has one thread and one core while no more than eight run at once, so these times are close to each run's CPU time, with eight runs sharing the memory for most of them. The netlists are the schematic ones, with the unit array from its C-only extraction in every deck that includes brace_core.
 
 | Bench | Circuit | Analysis | Runs in CI | Time a run |
@@ -29,7 +54,7 @@ The model, logic and flow benches were added after those two runs. The whole run
 
 signoff starts the runs in the order of the rows, and the alternating row came last, after the 16 latch runs, so it began only when the function runs had freed their cores and set the end of the spec check at 28.4 minutes. The project's rows are now ordered with the alternating row ahead of the latch row, so that it starts beside the function runs and the short latch runs fill the gaps. The next whole run of .ci/run on a clean clone, of tree 13e41f5 with that order (2026-12-21, idle machine, 8 cores, empty HOME), gave the same figure in every row and the same verdicts, with every planted fault caught, in 27.2 minutes of wall time (spec check 1,442 s, the macro's three faults 74 s). The alternating run started at 7.8 minutes and ended at 15.6, and the function run at fast, 22.2 minutes, set the end of the spec check. The model runs took 15.1 and 15.6 minutes, the flow 1.6 and the logic bench 0.1. A further whole run on tree 72994e0 (the model bench's dump check now shared with the other posts, 2026-12-21, idle machine) gave the same figure in every row and the same verdicts in 23.8 minutes (spec check 1,217 s, faults 78 s).
 
-### Against the plan's budgets
+### Against the plan's budgets, before the static rows
 
 - No single run over 25 minutes: met, the longest the function run at fast, 23.3 minutes. The plan's budget of about 20 core-minutes for each function run: 21.1 to 23.3 minutes in that CI run, 17.8 to 20.2 minutes in the second CI run below, and 17.6 to 19.8 minutes for the same runs with five to seven runs on the machine (doc/notes, sim-function-time).
 - Whole CI under 45 minutes, aiming at 30: met in every run, 22.8 and 26.3 minutes before the model, logic and flow benches 31.5 minutes with them on fde5804, where the order of the runs above missed the aim of 30, and 27.2 minutes on 13e41f5 with the alternating row moved.
@@ -52,7 +77,7 @@ Every corner is within the 80 s, and all but fast within the 60 s aimed at. An i
 
 ## The static walk's place in CI
 
-The static_walk row walks the 256 codes in time on the static netlist, holding each code 8 us, and compares the walk with the superposition of the same sample. A walk took 15 minutes with seven other simulations on the machine (2026-12-21), and signoff takes two samples for a row at least. signoff starts the runs in the order of the rows, the locked rows first. As a bench of its own, the walk would have started after the 118 runs of the locked rows, about 26 minutes into the spec check, and ended it after 40 to 45 minutes. The walk therefore runs inside the inl bench, in the inl row's first two samples at typ, which the static_walk row shares (benches/inl_bench.py). Those two runs start with the function runs, and the walk no longer sets the end of the spec check. A walk that fails leaves that run's inl figures standing, and the static_walk row then fails for want of a figure.
+The static_walk row walks the 256 codes in time on the static netlist, holding each code 8 us, and compares the walk with the superposition of the same sample. A walk took 15 minutes with seven other simulations on the machine (2026-12-21), and signoff takes two samples for a row at least. signoff starts the runs in the order of the rows, the locked rows first. As a bench of its own, the walk would have started after the 118 runs of the locked rows, about 26 minutes into the spec check, and ended it after about 45 minutes. The walk therefore runs inside the inl bench, in the inl row's first two samples at typ, which the static_walk row shares (benches/inl_bench.py). Those two runs start with the function runs, and the walk no longer sets the end of the spec check. A walk that fails leaves that run's inl figures standing, and the static_walk row then fails for want of a figure.
 
 ## Runs outside CI
 

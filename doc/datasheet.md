@@ -215,6 +215,7 @@ The runs behind the figures:
 |---|---|---|---|
 | CI | whole run of .ci/run on a clean clone (`signoff run signoff/brace.toml`), SIGNOFF OPEN | 2026-12-20 | af748fc, and again on c2335aa with the same figures in every row |
 | CI, with the model, logic and flow rows | whole run of .ci/run on a clean clone, SIGNOFF OPEN, every row but inl and testmode met, all four planted faults caught | 2026-12-21 | fde5804 and 13e41f5, with the same figures in every row; every row that the earlier runs had read the same |
+| CI, with the static rows | whole run of .ci/run on a clean clone, SIGNOFF PASS for both configurations, every row met, all four planted faults caught, 48.9 minutes | 2026-12-21 | 677ec46 |
 | linearity | `signoff sim runs/brace-long.toml inl --corner fast,slow_hot -j 3 --out build/runs/linearity-fast-slow_hot`, a part of what `make linearity` runs | 2026-12-20 | f545a18 |
 | linearity, slow | `signoff sim runs/brace-long.toml inl --corner slow -j 2 --out build/runs/linearity-slow`, stopped after samples 1, 2, 5 and 6 had ended | 2026-12-20 | f545a18 |
 | linearity, testmode | `signoff sim runs/brace-long.toml testmode --corner typ -j 3 --out build/runs/linearity-testmode` | 2026-12-20 | f545a18 |
@@ -226,7 +227,7 @@ The runs behind the figures:
 | flow | `make flow` (build/flow), and `signoff sim` of the flow bench from a copy of signoff/brace.toml with the same figures | 2026-12-21 | working tree on f08ff15 |
 | model yield | `make model-yield` (build/runs/model-parameters and build/runs/model-yield) | 2026-12-21 | working tree on f08ff15 |
 
-The model, logic and flow benches were added to signoff/brace.toml after the two CI runs of 2026-12-20. The CI runs on fde5804 and 13e41f5 gave exactly the figures of the model, logic and flow runs above: 0.06275 and 0.02140 LSB for the model against the walk, 0 and 0 for the logic, and 0 violations with 1.0605 ns and 0.2380 ns for the flow. The model row now compares with the static transfer, and the inl and testmode rows moved into signoff/brace.toml on the static bench. No CI run has been made with these changes, so the figures of those three rows come from the two static runs and the model, static run.
+The model, logic and flow benches were added to signoff/brace.toml after the two CI runs of 2026-12-20. The CI runs on fde5804 and 13e41f5 gave exactly the figures of the model, logic and flow runs above: 0.06275 and 0.02140 LSB for the model against the walk, 0 and 0 for the logic, and 0 violations with 1.0605 ns and 0.2380 ns for the flow. The model row now compares with the static transfer, and the inl and testmode rows moved into signoff/brace.toml on the static bench. The CI run on 677ec46 read every one of their figures as the two static runs and the model, static run above did, sample for sample, and the other rows as the earlier CI runs.
 
 The linearity runs are the walks in time, kept as recorded history and for comparison. Their benches are now inl_walk and testmode_walk in runs/brace-long.toml (`make linearity`).
 
@@ -269,7 +270,7 @@ The inl and testmode figures come from the static transfer by superposition, one
 
 The walks in time are kept for comparison (doc/runs.md, INL and test-mode rebuild). They read 0.19499 LSB at fast and 0.17982 LSB at slow_hot (sample 19 at both), 0.17253 LSB over 4 samples at slow, and a direct INL of 0.06326 to 0.18766 LSB over the testmode walk's 20 samples at typ, where the static run reads 0.06483 to 0.18542 LSB. Sample by sample, the static figures differ from the walk's by -0.012 to +0.006 LSB at fast and -0.015 to +0.007 LSB at slow_hot. The walk read each code 400 ns after its move, while the bias lines still settled, and without mismatch that tail is nearly all of the walk's INL (0.012 LSB at typ against 0.0002 LSB from the static transfer, doc/model.md, Results). The eight crossed corners were walked without mismatch, at 0.010 to 0.033 LSB, and have not been run on the static bench.
 
-A project row, static_walk, holds the superposition against a walk of the 256 codes in time on the same netlist and mismatch sample, code by code, with a limit of 0.01 LSB on two samples at typ. Its figures are not in this datasheet yet.
+A project row, static_walk, holds the superposition against a walk of the 256 codes in time on the same netlist and mismatch sample, code by code, with a limit of 0.01 LSB on two samples at typ. The walk turns one section a step and holds each code 8 us, until the bias lines have settled. In the CI run on 677ec46 the two agreed within 0.00117 LSB (sample 1, at code 245) and 0.00078 LSB (sample 2), and each section's current at full scale matched its on curve within 0.00101 LSB. With a 100 MOhm bridge planted between two sections (tests/faults/sections_bridged.patch on a copy) the row read 0.199 LSB and failed (doc/runs.md, Static walk).
 
 ### Open rows
 

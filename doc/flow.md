@@ -29,7 +29,7 @@ flow/brace_logic.sdc is read by the flow at every stage and by both timing sessi
 | Drivers | sg13g2_buf_4 on every input |
 | Load | 10 fF on each SEL output |
 
-CODE and TEST_EN come from registers of the chip's logic on the same clock, so the block's ports see a launch close to the clock edge that its own registers see. We therefore count the port delays from the mean clock arrival at our registers, with `at_mean_arrival` from the sign-off's SDC helper, rather than from the CLK pin. Before the tree exists this is just `-clock CLK`, and post_cts.tcl reads the SDC again once the tree is built, so that timing repair sees the real reference. The chip's logic gets 30% of the period. A min delay of 0 ns means that data may change right at our registers' clock edge, so the flow puts a hold buffer on each data input.
+CODE and TEST_EN come from registers of the chip's logic on the same clock, so the block's ports see a launch close to the clock edge that its own registers see. We therefore count the port delays from the mean clock arrival at our registers, with `at_mean_arrival` from the sign-off's SDC helper, rather than from the CLK pin. flow/brace_logic_flow.sh finds that helper (sdc.tcl) beside the installed `signoff` command at run time and passes its path to the SDC, and stops if it is missing. Before the tree exists this is just `-clock CLK`, and post_cts.tcl reads the SDC again once the tree is built, so that timing repair sees the real reference. The chip's logic gets 30% of the period. A min delay of 0 ns means that data may change right at our registers' clock edge, so the flow puts a hold buffer on each data input.
 
 SEL leaves its registers on the falling edge of CLK and the latches close on the next rising edge. The 2 ns output budget is what the wires to the latches and the latches' setup may take out of that half period.
 

@@ -57,7 +57,10 @@ cs s 0 50f
 xswitch s gp gn iout 0 section brace_switch m=16
 vout iout 0 0.6
 
-.tran 0.1n 900n
+* The step may grow to 1 ns between edges; the PWL corners and the truncation error keep it fine
+* on them. Left at ngspice's default, the print step of 0.1 ns, it took four times the CPU; the
+* delays at typ moved by 0.009 ns at most over the four supply pairs (doc/notes, sim-latch-step).
+.tran 0.1n 900n 0 1n
 .save v(gp) v(gn) v(clk) v(sel) v(s)
 
 * DUMP released at 100 ns, SEL toggled at 200 and 300 ns while transparent, then toggled

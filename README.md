@@ -35,7 +35,7 @@ In test mode CODE[4:0] = 0 turns every source off, 1 to 15 turn on U1 to U15 alo
 
 ## Results
 
-CI 677ec46 is the whole run of .ci/run on a clean clone of tree 677ec46 (2026-12-21, `signoff run signoff/brace_array.toml` and `signoff run signoff/brace.toml`, both SIGNOFF PASS, every planted fault caught, 48.9 minutes of wall time, over the 45 minutes that the plan allows: doc/cpu.md gives the reasons). Every deck that includes brace_core simulates the unit array from the C-only extraction of its drawn layout (doc/array.md); the other blocks are schematic netlists. The inl and testmode rows take the static transfer by superposition: each section's current into IOUT on and off and the load's current, from slow ramps of one transient a sample, solved at every code (doc/measurements.md). doc/cpu.md gives each run's time, and doc/runs.md the runs outside CI.
+CI 677ec46 is the whole run of .ci/run on a clean clone of tree 677ec46 (2026-12-21, `signoff run signoff/brace_array.toml` and `signoff run signoff/brace.toml`, both SIGNOFF PASS, every planted fault caught, 48.9 minutes of wall time, over the 45 minutes that the plan allows: doc/cpu.md gives the reasons). Release e5dfcd1 (Release, below) read the same figure in every row but latch_delay, whose bench changed between them; that row gives the release's figures. Every deck that includes brace_core simulates the unit array from the C-only extraction of its drawn layout (doc/array.md); the other blocks are schematic netlists. The inl and testmode rows take the static transfer by superposition: each section's current into IOUT on and off and the load's current, from slow ramps of one transient a sample, solved at every code (doc/measurements.md). doc/cpu.md gives each run's time, and doc/runs.md the runs outside CI.
 
 | Row | Limit | Typical | Worst over the corners run | Source | Run | Status |
 |---|---|---|---|---|---|---|
@@ -53,14 +53,16 @@ CI 677ec46 is the whole run of .ci/run on a clean clone of tree 677ec46 (2026-12
 | logic_reset | 0 unknown outputs | 0 on the RTL and on the kit-cell netlist |  | as logic_bench | CI 677ec46 | met |
 | flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 ns | 0 violations; setup slack 1.061 ns, hold slack 0.238 ns, worst of the slow and fast Liberty corners |  | extracted: the placed and routed logic with the flow's own RC (doc/flow.md) | CI 677ec46 | met |
 | static_walk (project row) | at most 0.01 LSB, two samples at typ | 0.00117 LSB, worse of the two samples (0.00078 in the other), at code 245 |  | extracted array, other blocks schematic, the same netlist and draws in the walk and the superposition | CI 677ec46 | met |
-| latch_delay (project row) | at most 20 ns, VDD 3.0 and 3.6 V with VDDL 1.08 and 1.32 V | 6.17 to 8.23 ns | 12.25 ns at slow_hot, VDD 3.0 V, VDDL 1.08 V | schematic | CI 677ec46 | met |
+| latch_delay (project row) | at most 20 ns, VDD 3.0 and 3.6 V with VDDL 1.08 and 1.32 V | 6.17 to 8.23 ns | 12.25 ns at slow_hot, VDD 3.0 V, VDDL 1.08 V | schematic | release e5dfcd1 | met |
 | alternating_settle (project row) | at most 500 ns, code alternating 0 and 255 at 2 MS/s, slow_hot |  | 429.1 ns at slow_hot | extracted array, other blocks schematic | CI 677ec46 | met |
 
 In CI 677ec46 the settling bench also printed each step's glitch against its direction (3.2 to 6.6 LSB over the four corners), the largest VBP and VSWL excursions (1.5 to 2.2 mV and 58.7 to 73.5 mV) and IOUT's Cpar (105.6 to 123.2 fF). The static runs printed a split of at most 0.00051 LSB between the up and down ramps with every section on, against the 0.001 LSB they allow, and DUMP at 0.0000 V on every ramp after the release. The power-sequencing runs kept VOUT at or under 0.323 LSB before the first code at every corner, with VDD ramps of 10 us and 1 ms and with CLK stopped high (doc/runs.md). The walks in time that the inl and testmode rows used before are kept as a recorded run (`make linearity`), and doc/runs.md gives their figures beside the superposition's, sample by sample.
 
 ## Release
 
-`signoff run signoff/brace.toml --release` signs a release only with nothing open. signoff/pending holds no row, so every row of the specification is met in CI. RELEASETEXT
+`signoff run signoff/brace.toml --release` signs a release only with nothing open. signoff/pending holds no row, so every row of the specification is met in CI.
+
+Release e5dfcd1 is that check on a clean clone of tree e5dfcd1 with ../shared beside it (2026-12-21): `make views`, then `signoff run signoff/brace_array.toml --release` and `signoff run signoff/brace.toml --release`. Both ended SIGNOFF PASS, exit 0: the array's configuration with its DRC, LVS, extraction, three rows and planted fault, and the macro's with all 17 rows met and its three planted faults caught (spec check 3,456 s, faults 130 s, 63 minutes in all). Every row read the figure of CI 677ec46 in the table above, except latch_delay, whose bench now steps at most 1 ns (doc/notes, sim-latch-step): 12.253 ns at worst against 12.250 ns.
 
 ## Building and checking
 

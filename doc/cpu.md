@@ -24,6 +24,26 @@ The runs add up to about 330 core-minutes, and signoff kept the eight cores busy
 
 - Whole CI under 45 minutes: missed, 48.9 minutes. The static rows added 100 runs of about a minute and two walks of 18 minutes, about 130 core-minutes, against the plan's 50 and 12, and every run took 10 to 20% longer than the same run alone, because eight share the memory. A run of the static bench costs 45 to 61 s of CPU, against the plan's 30 to 60 s, mostly the operating point (below). The walk needs two samples, because signoff takes two at least, where the plan had one. The model bench gave back about 16 core-minutes. Three arrangements were tried: the static walk as a bench of its own, whose runs would have started after every locked row's, about 26 minutes into the spec check, for an end after 44 to 45 minutes of the spec check (a schedule of the measured run times); the walk inside the inl bench, which started it with the first runs but ended the spec check at 42.2 minutes all the same, because the work itself takes 41 minutes on eight cores; and thinner static runs (shorter ramps with the sections off, fewer corners after the release). With fewer points on the ramps the split between their slopes reached 0.00102 LSB at fast, over the 0.001 LSB allowed, and with more points the runs were no faster (16 scratch runs each, 2026-12-21), so they were not kept.
 - No single run over 25 minutes: missed by one run, the function run at fast, 25.5 minutes with the machine full. The same runs took 17.8 to 23.3 minutes in the earlier CI runs below.
+- A fourth attempt, after the three above: the latch row's 16 runs took 42 of the 330 core-minutes, because the latch bench stepped at ngspice's default cap of 0.1 ns. With a 1 ns cap they take a third (the release run on e5dfcd1, below), about 4 minutes of wall time less on eight cores, which would bring the run on 677ec46's machine to about 45 minutes. That is not yet measured in a whole CI run on an idle machine of that speed.
+
+### The release run on e5dfcd1
+
+The latch bench's largest time step is now 1 ns in place of ngspice's default of 0.1 ns (doc/notes, sim-latch-step). The release check on a clean clone of e5dfcd1 (2026-12-21; `make views`, then both configurations with `--release`, nothing else on the machine) is the first whole run with it, and ended SIGNOFF PASS for both in 63 minutes: the array's configuration about 4 minutes, the macro's spec check 3,456 s (57.6 minutes) and its faults 130 s. The machine was slower that afternoon than on the morning of CI 677ec46: every bench but the latch took 36 to 55% more core-minutes with the same deck and figures, so the wall times of the two runs do not compare directly. Each run's time, as in the table above:
+
+| Bench | Runs | Started | Time a run | Core-minutes | Core-minutes in CI 677ec46 |
+|---|---|---|---|---|---|
+| function | 4 | 0 min | 32.9 min median, 34.8 at most | 131.6 | 97.1 |
+| inl, with the static walk in two | 80 | 0 to 34.2 min | 1.33 min median; the two walks 23.4 min | 146.8 | 107.7 |
+| fullscale, compliance | 4 and 1 | 34.4 to 34.9 min | 1.0 and 1.4 min | 5.3 | 3.7 |
+| settling | 4 | 35.2 to 35.5 min | 7.8 min median, 8.5 at most | 31.5 | 20.3 |
+| power | 1 | 35.5 min | 18.4 min | 18.4 | 12.8 |
+| testmode | 20 | 35.5 to 43.1 min | 1.44 min median | 28.2 | 18.7 |
+| model | 2 | 43.6 min | 10.5 and 11.0 min | 21.1 | 14.7 |
+| logic, flow | 1 and 1 | 44.0 min | 0.25 and 2.9 min | 3.1 | 2.1 |
+| alternating | 1 | 44.2 min | 13.3 min | 13.3 | 9.4 |
+| latch | 16 | 44.3 to 48.0 min | 0.87 min median, 0.95 at most | 13.7 | 41.8 |
+
+The latch runs took a third of their former core-minutes on the slower machine. Every other bench took 1.36 to 1.55 times its core-minutes in CI 677ec46, the function and inl runs 1.36, so at that morning's speed the latch row would have taken about 10 core-minutes, 32 fewer, about 4 minutes of wall time on eight cores: the spec check about 38 minutes and the whole CI about 45, on the line of the 45-minute budget rather than under it. On the slower machine the function runs alone took 33 to 35 minutes, over the 25-minute budget for any one run, and they set the end of the spec check's first part. Both budgets therefore stay missed (Against the plan's budgets, above). The CI run that landed tree afef85a took 4,323 s (72 minutes), by the record of the project's issues, on a machine whose speed is not known here.
 
 ### Earlier CI runs
 

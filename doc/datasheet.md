@@ -84,7 +84,7 @@ VOUT       ======= n - 1 ==================X\__ n ______________
 
 | Figure | Value | Row and run |
 |---|---|---|
-| CLK falling to the switch gates crossing | at most 12.25 ns (slow_hot, VDD 3.0 V, VDDL 1.08 V) | latch_delay, CI |
+| CLK falling to the switch gates crossing | at most 12.25 ns (slow_hot, VDD 3.0 V, VDDL 1.08 V) | latch_delay, release |
 | CLK falling to VOUT within 0.5 LSB of a full-scale step | at most 429.09 ns (slow_hot) | settling, CI |
 | the same, with the code alternating 0 and 255 at 2 MS/s | at most 429.09 ns (slow_hot) | alternating_settle, CI |
 | glitch against the step's direction | 3.2 to 6.6 LSB over the four corners | settling bench, CI (printed, no limit) |
@@ -216,6 +216,7 @@ The runs behind the figures:
 | CI | whole run of .ci/run on a clean clone (`signoff run signoff/brace.toml`), SIGNOFF OPEN | 2026-12-20 | af748fc, and again on c2335aa with the same figures in every row |
 | CI, with the model, logic and flow rows | whole run of .ci/run on a clean clone, SIGNOFF OPEN, every row but inl and testmode met, all four planted faults caught | 2026-12-21 | fde5804 and 13e41f5, with the same figures in every row; every row that the earlier runs had read the same |
 | CI, with the static rows | whole run of .ci/run on a clean clone, SIGNOFF PASS for both configurations, every row met, all four planted faults caught, 48.9 minutes | 2026-12-21 | 677ec46 |
+| release | `make views`, `signoff run signoff/brace_array.toml --release` and `signoff run signoff/brace.toml --release` on a clean clone, SIGNOFF PASS for both, exit 0, every row met, all four planted faults caught; every figure the same as in the CI run on 677ec46 but the latch delays, whose bench now steps at most 1 ns (doc/notes, sim-latch-step) | 2026-12-21 | e5dfcd1 |
 | linearity | `signoff sim runs/brace-long.toml inl --corner fast,slow_hot -j 3 --out build/runs/linearity-fast-slow_hot`, a part of what `make linearity` runs | 2026-12-20 | f545a18 |
 | linearity, slow | `signoff sim runs/brace-long.toml inl --corner slow -j 2 --out build/runs/linearity-slow`, stopped after samples 1, 2, 5 and 6 had ended | 2026-12-20 | f545a18 |
 | linearity, testmode | `signoff sim runs/brace-long.toml testmode --corner typ -j 3 --out build/runs/linearity-testmode` | 2026-12-20 | f545a18 |
@@ -259,7 +260,7 @@ The signoff tables print the rows with an extracted array as met "on the schemat
 | flow_route | 0 violations | 0 | | | | placed and routed logic | flow | met |
 | flow_setup | slack at least 0 ns | 1.0605 ns at the slow Liberty (1.6137 ns at the fast) | | | | placed and routed logic | flow | met |
 | flow_hold | slack at least 0 ns | 0.2380 ns at the fast Liberty (0.6157 ns at the slow) | | | | placed and routed logic | flow | met |
-| latch_delay (project row) | at most 20 ns, VDD 3.0 and 3.6 V with VDDL 1.08 and 1.32 V | 6.17 to 8.23 ns | 5.72 to 8.16 ns | 9.02 to 12.25 ns | 4.29 to 5.55 ns | schematic | CI | met |
+| latch_delay (project row) | at most 20 ns, VDD 3.0 and 3.6 V with VDDL 1.08 and 1.32 V | 6.17 to 8.23 ns | 5.71 to 8.22 ns | 9.02 to 12.25 ns | 4.30 to 5.54 ns | schematic | release | met |
 | alternating_settle (project row) | at most 500 ns, 0 and 255 alternating at 2 MS/s, slow_hot | | | 429.09 ns | | array extracted | CI | met |
 
 The logic and flow rows have no analog corner, and signoff lists them under typ. The flow's slacks are the worst of two OpenROAD sessions, one with the kit's slow Liberty (1.08 V, 125 C) and one with its fast Liberty (1.32 V, -40 C). The worst setup path is the release of RST_N at a SEL register and the worst hold path its removal at a CODE register (doc/flow.md, Results).
@@ -274,7 +275,7 @@ A project row, static_walk, holds the superposition against a walk of the 256 co
 
 ### Open rows
 
-signoff/pending lists no row. The inl and testmode rows stood there until the static bench came in, because they had no bench in CI. A DC sweep through the latches was out of reach after three recorded attempts (doc/notes, sim-dc-sweep-attempts), and the walk in time takes 10 to 17 minutes a sample on the extracted array, about 17 core-hours for the inl row's 80 samples. The static bench took 40 to 80 s of wall time a sample in the static runs, with five samples at a time, so both rows now run in CI. Both are met at every corner and in every sample of those runs, the inl row at 0.19253 LSB at worst against its 1.0 LSB (and the stretch goal's 0.5 LSB), and the testmode row at 0.00025 LSB against its 0.3 LSB.
+signoff/pending lists no row, and the release check on a clean clone of e5dfcd1 ended SIGNOFF PASS for both configurations (the release run above; README, Release). The inl and testmode rows stood there until the static bench came in, because they had no bench in CI. A DC sweep through the latches was out of reach after three recorded attempts (doc/notes, sim-dc-sweep-attempts), and the walk in time takes 10 to 17 minutes a sample on the extracted array, about 17 core-hours for the inl row's 80 samples. The static bench took 40 to 80 s of wall time a sample in the static runs, with five samples at a time, so both rows now run in CI. Both are met at every corner and in every sample of those runs, the inl row at 0.19253 LSB at worst against its 1.0 LSB (and the stretch goal's 0.5 LSB), and the testmode row at 0.00025 LSB against its 0.3 LSB.
 
 The model's yield figures support the sizing's INL target at fast with 2,000 draws of the units' mismatch, but they are not the inl row, which wants 20 transistor samples at each of four corners.
 

@@ -62,7 +62,7 @@ In CI 677ec46 the settling bench also printed each step's glitch against its dir
 
 `signoff run signoff/brace.toml --release` signs a release only with nothing open. signoff/pending holds no row, so every row of the specification is met in CI.
 
-Release e5dfcd1 is that check on a clean clone of tree e5dfcd1 with ../shared beside it (2026-12-21): `make views`, then `signoff run signoff/brace_array.toml --release` and `signoff run signoff/brace.toml --release`. Both ended SIGNOFF PASS, exit 0: the array's configuration with its DRC, LVS, extraction, three rows and planted fault, and the macro's with all 17 rows met and its three planted faults caught (spec check 3,456 s, faults 130 s, 63 minutes in all). Every row read the figure of CI 677ec46 in the table above, except latch_delay, whose bench now steps at most 1 ns (doc/notes, sim-latch-step): 12.253 ns at worst against 12.250 ns.
+Release e5dfcd1 is that check on a clean clone of tree e5dfcd1 with ../shared beside it (2026-12-21): `make views`, then `signoff run signoff/brace_array.toml --release` and `signoff run signoff/brace.toml --release`. Both ended SIGNOFF PASS, exit 0: the array's configuration with its DRC, LVS, extraction, the three items of its spec check and its planted fault, and the macro's with the 17 items of its spec check passed (the stretch row inl_stretch, which gates nothing, met too) and its three planted faults caught (spec check 3,456 s, faults 130 s, 63 minutes in all). Every row read the figure of CI 677ec46 in the table above, except latch_delay, whose bench now steps at most 1 ns (doc/notes, sim-latch-step): 12.253 ns at worst against 12.250 ns. CI a965992, the whole run of .ci/run on a clean clone of tree a965992, the same code as the release, ended SIGNOFF PASS for both configurations with every figure of the release, in 54.8 minutes of wall time (doc/cpu.md).
 
 ## Building and checking
 

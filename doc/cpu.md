@@ -24,7 +24,7 @@ The runs add up to about 330 core-minutes, and signoff kept the eight cores busy
 
 - Whole CI under 45 minutes: missed, 48.9 minutes. The static rows added 100 runs of about a minute and two walks of 18 minutes, about 130 core-minutes, against the plan's 50 and 12, and every run took 10 to 20% longer than the same run alone, because eight share the memory. A run of the static bench costs 45 to 61 s of CPU, against the plan's 30 to 60 s, mostly the operating point (below). The walk needs two samples, because signoff takes two at least, where the plan had one. The model bench gave back about 16 core-minutes. Three arrangements were tried: the static walk as a bench of its own, whose runs would have started after every locked row's, about 26 minutes into the spec check, for an end after 44 to 45 minutes of the spec check (a schedule of the measured run times); the walk inside the inl bench, which started it with the first runs but ended the spec check at 42.2 minutes all the same, because the work itself takes 41 minutes on eight cores; and thinner static runs (shorter ramps with the sections off, fewer corners after the release). With fewer points on the ramps the split between their slopes reached 0.00102 LSB at fast, over the 0.001 LSB allowed, and with more points the runs were no faster (16 scratch runs each, 2026-12-21), so they were not kept.
 - No single run over 25 minutes: missed by one run, the function run at fast, 25.5 minutes with the machine full. The same runs took 17.8 to 23.3 minutes in the earlier CI runs below.
-- A fourth attempt, after the three above: the latch row's 16 runs took 42 of the 330 core-minutes, because the latch bench stepped at ngspice's default cap of 0.1 ns. With a 1 ns cap they take a third (the release run on e5dfcd1, below), about 4 minutes of wall time less on eight cores, which would bring the run on 677ec46's machine to about 45 minutes. That is not yet measured in a whole CI run on an idle machine of that speed.
+- A fourth attempt, after the three above: the latch row's 16 runs took 42 of the 330 core-minutes, because the latch bench stepped at ngspice's default cap of 0.1 ns. With a 1 ns cap they take a third (the release run on e5dfcd1 and CI a965992, below), but that saves little wall time: signoff starts the project's rows only after every run of the locked rows has started, so the alternating run, 9 to 13 minutes, starts about three quarters of the way through the spec check and sets its end. On 677ec46's schedule it ended at 41.1 minutes and the latch runs at 42.2, so the shorter latch runs would have given about a minute. CI a965992 took 54.8 minutes on a machine 17% slower than that morning's. Missed.
 
 ### The release run on e5dfcd1
 
@@ -43,7 +43,26 @@ The latch bench's largest time step is now 1 ns in place of ngspice's default of
 | alternating | 1 | 44.2 min | 13.3 min | 13.3 | 9.4 |
 | latch | 16 | 44.3 to 48.0 min | 0.87 min median, 0.95 at most | 13.7 | 41.8 |
 
-The latch runs took a third of their former core-minutes on the slower machine. Every other bench took 1.36 to 1.55 times its core-minutes in CI 677ec46, the function and inl runs 1.36, so at that morning's speed the latch row would have taken about 10 core-minutes, 32 fewer, about 4 minutes of wall time on eight cores: the spec check about 38 minutes and the whole CI about 45, on the line of the 45-minute budget rather than under it. On the slower machine the function runs alone took 33 to 35 minutes, over the 25-minute budget for any one run, and they set the end of the spec check's first part. Both budgets therefore stay missed (Against the plan's budgets, above). The CI run that landed tree afef85a took 4,323 s (72 minutes), by the record of the project's issues, on a machine whose speed is not known here.
+The latch runs took a third of their former core-minutes on the slower machine. Every other bench took 1.36 to 1.55 times its core-minutes in CI 677ec46, the function and inl runs 1.36, so at that morning's speed the latch row would have taken about 10 core-minutes, 32 fewer. It gives little wall time, because the alternating run started at 44.2 minutes and set the end of the spec check at 57.5, while the last latch run ended at 49.0 (Against the plan's budgets, above). On the slower machine the function runs alone took 33 to 35 minutes, over the 25-minute budget for any one run, and they set the end of the spec check's first part. Both budgets therefore stay missed (Against the plan's budgets, above). The CI run that landed tree afef85a took 4,323 s (72 minutes), by the record of the project's issues, on a machine whose speed is not known here.
+
+### CI a965992
+
+The whole run of .ci/run on a clean clone of tree a965992 (2026-12-21 afternoon, 8 cores, empty HOME, nothing else on the machine) ended SIGNOFF PASS for both configurations, with every planted fault caught and every figure of the spec check's table of values the same as in the release run on e5dfcd1, in 54.8 minutes of wall time (3,287 s): the array's configuration and the tests about 6 minutes, the macro's spec check 2,877 s (48.0 minutes) and its faults 112 s. Each run, as in the tables above:
+
+| Bench | Runs | Started | Time a run | Core-minutes |
+|---|---|---|---|---|
+| function | 4 | 0 min | 28.5 min median, 30.1 at most | 113.9 |
+| inl, with the static walk in two | 80 | 0 to 29.5 min | 1.09 min median; the two walks 19.1 min | 125.4 |
+| fullscale, compliance | 4 and 1 | 29.5 to 30.1 min | 0.79 and 1.12 min | 4.2 |
+| settling | 4 | 30.1 to 30.4 min | 6.5 min median, 7.1 at most | 26.2 |
+| power | 1 | 30.4 min | 15.9 min | 15.9 |
+| testmode | 20 | 30.5 to 37.0 min | 1.24 min median | 24.5 |
+| model | 2 | 37.4 min | 8.5 min | 17.0 |
+| logic, flow | 1 and 1 | 37.5 min | 0.23 and 2.3 min | 2.5 |
+| alternating | 1 | 37.8 min | 10.4 min | 10.4 |
+| latch | 16 | 38.0 to 41.2 min | 0.78 min median, 0.85 at most | 12.4 |
+
+The runs add up to 352 core-minutes, 44 minutes on eight cores, and the alternating run, started at 37.8 minutes, ended the spec check at 48.2. The function and inl runs took 1.17 times their core-minutes in CI 677ec46, so this machine was about 17% slower than that morning's. Against the budgets: the whole run 54.8 minutes, over 45; the function run at fast 30.1 minutes, over 25. Both stay missed.
 
 ### Earlier CI runs
 

@@ -32,7 +32,7 @@ xschem/brace_unit.sch xschem/brace_switch.sch &: brace/sizing.py brace/hv_pmos_c
 spice/brace_array.spice: brace/array.py
 	$(PYTHON) -m brace.array
 
-spice/brace_static.spice: brace/static.py spice/brace_core.spice
+spice/brace_static.spice: brace/static.py spice/brace_core.spice spice/brace_output.spice
 	$(PYTHON) -m brace.static
 
 benches/function_stimulus.inc benches/power_stimulus.inc benches/static_decoder.inc benches/inl_walk.inc \
@@ -50,6 +50,8 @@ test: views
 
 signoff: views
 	signoff run signoff/brace_array.toml
+	signoff run signoff/brace_load.toml
+	signoff run signoff/brace_output.toml
 	signoff run signoff/brace.toml
 
 # Runs too long for CI; their figures are recorded in doc/runs.md. Each writes its own folder under

@@ -1,5 +1,8 @@
 BRACE output compliance: full-scale current as IOUT is swept from 0 to 1.2 V
-.include ../spice/brace_core.spice
+.include ../spice/brace_static.spice
+
+* brace_core's leaves with a 0 V meter a section, as in the static benches. The extraction is
+* C-only, so the DC is the same, and a circuit fault in a drawn leaf still reaches this row.
 
 VDD VDD 0 {vdd}
 VDDL VDDL 0 {vddl}
@@ -36,7 +39,7 @@ R16 SELIN SEL16 1k
 R17 SELIN SEL17 1k
 R18 SELIN SEL18 1k
 
-XDUT VDD VDDL 0 IREF CLK RST_N SEL18 SEL17 SEL16 SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 IOUT brace_core
+XDUT VDD VDDL 0 IREF CLK RST_N SEL18 SEL17 SEL16 SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 IOUT brace_static
 
 * IOUT rises from -0.1 to 1.3 V over 2.8 us and falls back. Each level from 0 to 1.2 V is read on
 * both slopes, at least 200 ns from a turn, and the two readings are averaged: the current into the

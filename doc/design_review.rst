@@ -176,7 +176,7 @@ After the first circuit, the plan was changed for a latch with no loop while tra
 Third step: the specification closed by superposition
 -----------------------------------------------------
 
-The third review measured the DC sweep of codes on the extracted core again (300 to 700 Newton iterations a code, with ideal gate drivers too) and moved the static transfer to superposition: each section's current into IOUT on and off, and the load's current, from slow ramps of IOUT, solved at every code. Rows 3.1 to 3.3 are its findings on that change; rows 3.4 and 3.5 belong to the drawn output stage and come with it. Rows 3.6 and 3.7 were found while building this step.
+The third review measured the DC sweep of codes on the extracted core again (300 to 700 Newton iterations a code, with ideal gate drivers too) and moved the static transfer to superposition: each section's current into IOUT on and off, and the load's current, from slow ramps of IOUT, solved at every code. Rows 3.1 to 3.3 are its findings on that change; rows 3.4 and 3.5 belong to the drawn output stage and came with it. Rows 3.6 and 3.7 were found while building the superposition, and row 3.8 while drawing the output stage.
 
 .. list-table::
    :header-rows: 1
@@ -200,8 +200,18 @@ The third review measured the DC sweep of codes on the extracted core again (300
    * - 3.3
      - The cross-check compares two decks whose mismatch draws do not line up, so it fails on bookkeeping instead of coupling.
      - serious
-     - One netlist, brace_static, is generated from brace_core by brace.static with a meter in each section's leg, and tests/test_static.py holds it to brace_core line by line. The static bench and the static walk instantiate it first and the load second, with every bench device after them. The walk prints each section's current at full scale against its on curve.
+     - One netlist, brace_static, is generated from brace_core and brace_output by brace.static: brace_core's leaves in brace_core's order, with a meter in each section's leg, and tests/test_static.py holds it to the two line by line. The drawn output stage does not enter it, so the static benches keep the leaves' netlist with its meters. The static bench and the static walk instantiate it first and the load second, with every bench device after them. The walk prints each section's current at full scale against its on curve.
      - static_walk row (two samples at typ, section_error_lsb printed); the bridged-sections test bug made the row fail (doc/runs.md, Static walk).
+   * - 3.4
+     - Once brace_output is drawn, every deck that includes brace_core simulates its extraction, so a fault planted in the brace_switch, brace_latch or brace_clock schematic reaches only LVS, and the switch-length fault aimed at compliance stops moving its row.
+     - serious
+     - The compliance deck simulates brace_core's leaves through brace_static, as the static benches do; the extraction is C-only, so its DC is the same, and the switch-length fault in the switch's schematic still moves the row. The drawn stage has a planted layout fault of its own, one section's GP and GN risers swapped in layout/output.py.
+     - [[fault]] entries in CI: switch_drawn_long (spec:compliance) in signoff/brace.toml and output_gates_swapped (lvs) in signoff/brace_output.toml.
+   * - 3.5
+     - The IOUT capacitance budget was already exceeded: the settling bench's estimate was 105.6 to 123.2 fF against the plan's 100 fF, and the new 100 fF for the output stage left out the load's 30 fF.
+     - minor
+     - The budget is restated from the measurement: at most 130 fF on IOUT besides the cmim and the comparator, with the load's body and wiring, because each 10 fF costs about 3.3 ns of settling at slow_hot. The settling deck prints it from the extractions of the output stage and the load.
+     - iout_capacitance project row (settling.cpar_ff, at most 130 fF at every corner) in CI.
    * - 3.6
      - Found in this step: every section that moves kicks VBC and VBP, which settle in 2 to 3 us, more so at high VOUT. A walk read 400 ns after each move is up to 0.009 LSB off after a carry at typ, and a walk that turns one section a step was up to 0.019 LSB off near full scale after B3 moved.
      - minor
@@ -212,3 +222,8 @@ The third review measured the DC sweep of codes on the extracted core again (300
      - serious
      - PWL corners every 10 ns for 300 ns after the release; the off ramps are taken in reset, where the gates sit where a section bit low puts them, and agreed with a turn-off by SEL within 0.5 pA summed over the 19 sections (doc/notes, sim-static-run).
      - inl and testmode rows with their 100 runs in CI.
+   * - 3.8
+     - Found in this step: on the first drawn output stage every edge of CLK moved VOUT by 0.8 to 1.0 LSB for about 100 ns, so the settling bench read 2,521 ns at typ. OPEN, which swings the full VDD, coupled 0.24 fF into GP and NLP of each latch, whose held level only a 50 nA follower holds, and S and the section lines followed GP. OPEN also kicked DUMP through the adjacent track.
+     - serious
+     - A Metal4 VDD plate under CGP's bottom plate, and OPEN moved to Metal5 over a Metal4 VDD shield, in the latch and in the clock cell, with VDDL taking its place next to DUMP. The OPEN edge then moved VOUT by -0.15 and +0.23 LSB at typ (doc/notes, layout-output-open-kick).
+     - settling, alternating_settle and iout_capacitance rows on the extractions in CI.

@@ -1,4 +1,4 @@
-"""Draws doc/array.png from the built array, with the kit's layer colours."""
+"""Draws a picture of a built layout for doc/, with the kit's layer colours."""
 
 import argparse
 import os
@@ -6,8 +6,10 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-# Activ, GatPoly, Metal1 to Metal4 and their labels; wells, implants and cuts would hide the wiring
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (10, 25), (50, 25)}
+# Activ, GatPoly, the rppd body, Metal1 to Metal5, the MIM and TopMetal1, and labels; wells, implants
+# and cuts would hide the wiring
+SHOWN = {(1, 0), (5, 0), (128, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0),
+         (10, 25), (30, 25), (50, 25)}
 
 parser = argparse.ArgumentParser(description=__doc__)
 parser.add_argument("--gds", default="build/layout/brace_array.gds")

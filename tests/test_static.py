@@ -1,4 +1,4 @@
-"""The static netlist against brace_core, and the static run's table read into curves."""
+"""The static netlist against brace_core and brace_output, and the static run's table read into curves."""
 
 import sys
 from pathlib import Path
@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from brace.array import SECTION_UNITS
-from brace.static import CORE, OUTPUT, netlist
+from brace.static import CORE, OUTPUT, STAGE, netlist
 from brace.superposition import SECTIONS, static_transfer
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,19 +18,26 @@ import stimulus  # noqa: E402
 # static netlist
 
 def test_static_netlist_is_current():
-    assert (ROOT / OUTPUT).read_text() == netlist((ROOT / CORE).read_text()), "rerun python3 -m brace.static"
+    text = netlist((ROOT / CORE).read_text(), (ROOT / STAGE).read_text())
+    assert (ROOT / OUTPUT).read_text() == text, "rerun python3 -m brace.static"
 
 
-def test_static_netlist_is_brace_core_with_a_meter_a_leg():
+def test_static_netlist_is_the_cores_leaves_with_a_meter_a_leg():
     core = (ROOT / CORE).read_text().split(".subckt brace_core", 1)[1].splitlines()
+    stage = (ROOT / STAGE).read_text().split(".subckt brace_output", 1)[1].splitlines()[1:-1]
     static = (ROOT / OUTPUT).read_text().split(".subckt brace_static", 1)[1].splitlines()
     meters = [line for line in static if line.startswith("VM")]
     assert meters == [f"VM{k} IOUT{k} IOUT 0" for k in range(SECTIONS)]
 
-    # without the meters and with each leg back on IOUT, the lines and their order are brace_core's
+    # without the meters, with each leg back on IOUT and the output stage closed again, the lines
+    # and their order are brace_core's
     legs = [line.replace(f" IOUT{line.split()[0][3:]} ", " IOUT ") if line.startswith("XSW") else line
             for line in static if not line.startswith("VM")]
-    assert [line.replace("brace_static", "brace_core") for line in legs] == core
+    stage = [line for line in stage if not line.startswith(".ends")]
+    opened = next(k for k, line in enumerate(core) if line.endswith(" brace_output"))
+    closed = legs[:opened] + [core[opened]] + legs[opened + len(stage):]
+    assert legs[opened:opened + len(stage)] == stage
+    assert [line.replace("brace_static", "brace_core") for line in closed] == core
 
 
 def test_every_switch_pair_has_its_own_leg():
@@ -40,23 +47,36 @@ def test_every_switch_pair_has_its_own_leg():
         assert pair.split()[4] == f"IOUT{k}"
 
 
-def core_text(body):
-    return ".include brace_array.spice\n.subckt brace_core VDD IOUT\n" + body + "\n.ends brace_core\n"
+PORTS = "VDD VSS " + " ".join(f"S{k}" for k in range(SECTIONS)) + " IOUT"
+
+
+def core_text(body=""):
+    return (".include brace_array.spice\n.subckt brace_core VDD IOUT\n" + body +
+            f"\nXOUT {PORTS} brace_output\n.ends brace_core\n")
+
+
+def stage_text(body):
+    return f".subckt brace_output {PORTS}\n" + body + "\n.ends brace_output\n"
 
 
 def pairs(count=SECTIONS):
     return "\n".join(f"XSW{k} S{k} GP{k} GN{k} IOUT VSS VDD brace_switch m=1" for k in range(count))
 
 
-@pytest.mark.parametrize("text, reason", [
-    ("* no subcircuit\n", "one .subckt brace_core"),
-    (core_text(pairs(18)), "expected 0 to 18"),
-    (core_text(pairs() + "\nRLEAK IOUT VSS 1G"), "not a switch pair"),
-    (core_text(pairs() + "\n" + pairs(1)), "expected 0 to 18"),
+@pytest.mark.parametrize("core, stage, reason", [
+    ("* no subcircuit\n", stage_text(pairs()), "one .subckt brace_core"),
+    (core_text(), "* no subcircuit\n", "one .subckt brace_output"),
+    (core_text(), stage_text(pairs(18)), "expected 0 to 18"),
+    (core_text(), stage_text(pairs() + "\nRLEAK IOUT VSS 1G"), "not a switch pair"),
+    (core_text("RLEAK IOUT 0 1G"), stage_text(pairs()), "not a switch pair"),
+    (core_text(), stage_text(pairs() + "\n" + pairs(1)), "expected 0 to 18"),
+    (core_text().replace("XOUT VDD VSS", "XOUT VSS VDD"), stage_text(pairs()), "by their own names"),
+    (core_text("XOUT2 " + PORTS + " brace_output"), stage_text(pairs()), "one brace_output instance"),
 ])
-def test_static_netlist_refuses_a_core_it_cannot_meter(text, reason):
+def test_static_netlist_refuses_a_core_it_cannot_meter(core, stage, reason):
     with pytest.raises(ValueError, match=reason):
-        netlist(text)
+        netlist(core, stage)
+
 
 
 # static run's table

@@ -101,7 +101,7 @@ C {sg13g2_pr/cap_cmim.sym} 1240 100 0 0 {name=CBC model=cap_cmim w=20u l=20u m=1
 C {lab_pin.sym} 1240 70 0 0 {name=l63 lab=VDD}
 C {lab_pin.sym} 1240 130 0 0 {name=l64 lab=VBC}
 T {0.6 pF} 1330 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1240 260 0 0 {name=CSW model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1240 260 0 0 {name=CSW model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 1240 230 0 0 {name=l65 lab=VSWL}
 C {lab_pin.sym} 1240 290 0 0 {name=l66 lab=VSS}
 T {1.35 pF takes the clamp gates' coupling} 1330 240 0 0 0.2 0.2 {}

@@ -3,19 +3,20 @@
 BRACE is an 8-bit segmented current-steering DAC macro on IHP SG13G2 that sets the current-limit and reference thresholds of a power-management chip. It mirrors a 1 uA reference into 255 units of 100 nA and drops 0 to 25.5 uA on an on-chip 47 kOhm rppd with 1 pF across it, so the chip sees a threshold of 0 to 1.2 V (4.7 mV a step). The unit cell is sized by statistical saturation: the source area comes from the INL yield, and the margin that keeps source, cascode and switch saturated is set from the mismatch of the gate bounds rather than a fixed overdrive (doc/sizing.md).
 
 ```
- CODE[7:0] TEST_EN RST_N CLK            VDDL (1.2 V)                VDD (3.3 V)
-      |                                   |                            |
- +----v---------------------+   SEL[18:0] +-------------+  GP/GN x19  +------------------+
- | brace_logic (SV, cells)  |------------>| brace_latch |------------>| brace_switch x19 |--IOUT--+--VOUT
- | register, therm decoder, |             | x19, level  |             | pairs, dump->VSS |        |
- | dummy binary path, test  |   CLK       | shift, clamp|             +--^---------------+   brace_load
- +--------------------------+---+         +--^---^------+                | S[18:0]          47k rppd
-                                |  brace_clock  |   | VSWL VBD DUMP       |                  || 1 pF cmim
-                                +-> (shift) --OPEN  |                     |
- IREF (1 uA in) -> brace_bias -- VBP, VBC ---------+----------> brace_array: 255 brace_unit (CS+CAS)
+ CODE[7:0] TEST_EN RST_N CLK          VDDL (1.2 V)                      VDD (3.3 V)
+      |                                 |                                  |
+ +----v---------------------+ SEL[18:0] +==== brace_output, drawn ===========================+
+ | brace_logic (SV, cells)  |---------->| brace_latch x19 --GP/GN--> brace_switch pairs x19  |--IOUT--+--VOUT
+ | register, therm decoder, |   CLK     | level shift, clamp          dump -> VSS            |        |
+ | dummy binary path, test  |---------->| brace_clock --OPEN--> all 19 latches               |  brace_load, drawn
+ +--------------------------+           +=======^===============================^============+  47k rppd || 1 pF cmim
+                                                | VSWL VBD DUMP                 | S[18:0]
+ IREF (1 uA in) -> brace_bias -- VBP, VBC ------+----------> brace_array, drawn: 255 brace_unit (CS+CAS)
 ```
 
 The 255 units form 15 unary sections of 16 (U1 to U15) and binary sections of 8, 4, 2 and 1 (B3 to B0). Each section has a switch pair that steers its current to the output or dumps it to VSS, driven by a latch that level-shifts the section bit from the 1.2 V logic rail. The logic registers CODE on the rising edge of CLK and the 19 section bits on the falling edge. One clock cell (brace_clock) shifts CLK to the VDD domain for all latches, which are transparent while CLK is low.
+
+Three blocks are drawn, and every deck that includes brace_core simulates their C-only extractions: the unit array (doc/array.md), the output stage brace_output, which is the clock cell and the 19 latch and switch slices in one row with the IOUT bus, and the load (doc/output.md). brace_bias and brace_logic's netlist are simulated from their schematics.
 
 ## Ports
 

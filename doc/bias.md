@@ -17,7 +17,7 @@ IREF flows into MN0, four hv NMOS of 1 um by 8 um at 0.25 uA each, so the pin si
 
 MN1 and MN2 are cascoded because their drains would otherwise sit on VBP and VBC, 1.6 to 2.5 V, while MN0's drain is the pin at one VGS. VCN is two VGS of the unit device, so the cascodes put MN1's and MN2's drains one VGS up, 3 to 8 mV above the pin over the twelve corners, whatever VBP and VBC do. MNC1 keeps at least 0.96 V across it (slow_hot), and MPB at least 1.0 V (slow). VCN has a PMOS line of its own, so that VBS carries nothing but the detector (doc/notes, bias-vcn-line). MN3, MN4 and MN5 are not cascoded, since their currents need no precision, and they are unchanged from the first circuit.
 
-Because VSWL is built from replicas of the switch and the clamp at their own current densities and body connections, the switch source S follows its target and moves with VDD. In a DC run of one 16-unit section with its latch, S sat 4 to 16 mV below the target at tt 27 C 3.3 V, ss 105 C and ss -40 C at 3.0 V, ff -40 C at 3.6 V and 3.0 V, and ff and ss 105 C at 3.6 V. VBP, VBC, VSWL, VBD, VBS and VP6 are decoupled with cap_cmim (1.35, 0.6, 1.35, 0.34, 0.15 and 0.15 pF).
+Because VSWL is built from replicas of the switch and the clamp at their own current densities and body connections, the switch source S follows its target and moves with VDD. In a DC run of one 16-unit section with its latch, S sat 4 to 16 mV below the target at tt 27 C 3.3 V, ss 105 C and ss -40 C at 3.0 V, ff -40 C at 3.6 V and 3.0 V, and ff and ss 105 C at 3.6 V. VBP, VBC, VSWL, VBD, VBS and VP6 are decoupled with cap_cmim (1.35, 0.6, 5.4, 0.34, 0.15 and 0.15 pF). VSWL had 1.35 pF until the output stage was drawn: the drawn row couples its switching wiring into VSWL, and at slow_hot the full-scale hold then kept rising instead of settling (doc/notes, layout-output-open-kick).
 
 The branches draw 3.0 uA from VDD, 0.5 uA more than in the first circuit because of the VCN line and its stack.
 

@@ -537,6 +537,11 @@ for x in (2.0, 9.0, 15.0):
 rect("Metal5", 0.0, 4.3, WIDTH, 7.6)
 for x in (2.0, 9.0, 15.0):
     pad("Via4", x, 6.0, 0.19, 0.19)
+
+# and one below OPEN, towards the switch pairs' IOUT bus, which OPEN otherwise reached with 0.6 fF
+rect("Metal5", 0.0, 0.0, WIDTH, 3.1)
+for x in (2.0, 9.0, 15.0):
+    pad("Via4", x, 2.65, 0.19, 0.19)
 label("SEL", "Metal2", sel_gate[0], HEIGHT - 0.3, (sel_gate[0] - 0.1, HEIGHT - 0.6, sel_gate[0] + 0.1, HEIGHT))
 
 # Flat, so that the kit's cell names (nmosHV, pmosHV$1, ...) cannot clash with

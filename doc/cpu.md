@@ -2,6 +2,9 @@
 
 ## The runs in CI
 
+CI 15fad73, the first whole run with the drawn output stage and load (2026-12-21, 8 cores, empty HOME), took 4,486 s (74.8 minutes) and exited 2, because the settling row failed at fast (README, Results). The four configurations ran one after the other: the array's, the load's and the output stage's about 9 minutes together, the macro's spec check 3,879 s (64.7 minutes) and its faults 212 s. The function runs on the extractions took 37.8 minutes median and 38.8 at most, against 28.5 and 30.1 on the schematic output stage in CI a965992, and set the end of the spec check's first part; fullscale started 36.2 minutes in, the alternating run 47.6 and the last latch run 56.1. Both budgets are missed by more than before: the whole run 74.8 minutes against 45, and the function runs 38.8 minutes against 25. The earlier runs follow.
+
+
 The whole run of .ci/run on a clean clone of tree 677ec46 (2026-12-21, idle machine, 8 cores, empty HOME) ended SIGNOFF PASS for both configurations, with every planted fault caught, in 48.9 minutes of wall time: the array's configuration about 5 minutes, the macro's spec check 2,530 s (42.2 minutes) and its three faults 105 s. Each run's time, from its folder's first and last file, and when it started, counted from the first run of the spec check:
 
 | Bench | Circuit | Analysis | Runs in CI | Started | Time a run |

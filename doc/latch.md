@@ -122,6 +122,8 @@ Delay from the 50% point of CLK falling, or of SEL while CLK is low, to GP cross
 
 The limit is 20 ns. Before CGP and CGN the worst was 9.41 ns at slow_hot. both_off_ns was zero in every run of `signoff sim signoff/brace.toml latch --corner slow_hot` with both capacitors (2026-12-20); with CGP alone it read 3.56 ns, which is why CGN is there. Each run took 1.7 to 2.1 min in CI. The bench's largest time step is now 1 ns in place of ngspice's default of 0.1 ns (doc/notes, sim-latch-step). In the release run on e5dfcd1 (2026-12-21) every delay read within 0.015 ns of the CI run on 677ec46, which had the 0.1 ns cap, except the two at slow with VDD 3.0 V (8.22 and 7.14 ns against 8.16 and 7.08 ns); the worst was 12.25 ns at slow_hot as before, both_off_ns was zero in all 16 runs, and each run took 44 to 58 s.
 
+The latch is now drawn, in the output stage's row (doc/output.md), and the latch bench holds the extracted brace_output: its clock cell and all 19 latches on OPEN, with section 18 under test and the other sections' bits held low. In CI 15fad73 the worst delay there was 13.08 ns at slow_hot with VDD 3.0 V and VDDL 1.08 V, 0.83 ns more than on the schematic netlists in the table above, and both_off_ns read zero in all 16 runs. The table above is kept as the schematic's figures.
+
 The crossed corners of runs/brace-crossed.toml, from `signoff sim runs/brace-crossed.toml fullscale latch settling inl --corner sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_high,ss_hot_bcs,ff_hot_low_wcs,ff_cold_wcs --samples 0 -j 3` (2026-12-20, tree cddf0e1, with CGP and CGN). The row's supply pairs replace each corner's own VDD and VDDL, so ss_cold_high repeats slow.
 
 | Corner | VDD 3.0, VDDL 1.08 | VDD 3.0, VDDL 1.32 | VDD 3.6, VDDL 1.08 | VDD 3.6, VDDL 1.32 |

@@ -15,7 +15,7 @@ The latches and the clock share horizontal tracks that join by abutment. The swi
 | VSS | Metal3 | 0.5 to 1.5 | latches and clock |
 | VDD | Metal3 | 2.0 to 3.0 | latches and clock |
 | VDD shield | Metal4 | 2.2 to 7.8 in the latches, 2.2 to 4.2 in the clock | over OPEN's risers and the bias tracks, open round each OPEN via stack |
-| VDD shield | Metal5 | 4.3 to 7.6 | latches, between OPEN and CGP's bottom plate |
+| VDD shield | Metal5 | 0.0 to 3.1 and 4.3 to 7.6 | latches, on both sides of OPEN: towards the IOUT bus and towards CGP's bottom plate |
 | OPEN | Metal5 | 3.5 to 3.9 | latches and clock |
 | VDDL | Metal3 | 4.4 to 4.8 | latches and clock |
 | DUMP | Metal3 | 5.3 to 5.7 | latches |
@@ -51,3 +51,26 @@ Each drawn block has a configuration of kind analog of its own, which runs the k
 |---|---|---|
 | signoff/brace_output.toml | latch_delay on the extracted row, the latch bench's 16 supply pairs and corners | tests/faults/output_gates_swapped.patch: section 7's GP and GN risers swapped in layout/output.py, caught by LVS |
 | signoff/brace_load.toml | load_resistance (at most 52.5 kOhm) and load_wiring (at most 30 fF besides a lone cmim) at every corner | none |
+
+## Results
+
+From CI 15fad73, the whole run of .ci/run on a clean clone of tree 15fad73 (2026-12-21), where both configurations ended SIGNOFF PASS with DRC, LVS, extraction and their rows, and the planted fault was caught by LVS.
+
+Latch delay on the extracted output stage, from CLK or SEL to GP crossing GN of section 18, with every other latch on OPEN holding its bit low. both_off_ns read zero in all 16 runs.
+
+| Corner | VDD 3.0, VDDL 1.08 | VDD 3.0, VDDL 1.32 | VDD 3.6, VDDL 1.08 | VDD 3.6, VDDL 1.32 |
+|---|---|---|---|---|
+| typ | 8.95 ns | 8.14 ns | 7.63 ns | 6.72 ns |
+| slow | 8.67 ns | 7.59 ns | 7.38 ns | 6.13 ns |
+| slow_hot | 13.08 ns | 11.80 ns | 11.11 ns | 9.66 ns |
+| fast | 6.13 ns | 5.65 ns | 5.29 ns | 4.75 ns |
+
+The worst is 13.08 ns against the limit of 20 ns, 0.83 ns more than on the schematic netlists with their wire estimates (12.25 ns, doc/latch.md).
+
+| Load | typ | slow | slow_hot | fast | Limit |
+|---|---|---|---|---|---|
+| Resistance at 1.2 V | 47.00 kOhm | 51.20 kOhm | 52.49 kOhm | 41.92 kOhm | at most 52.5 kOhm |
+| Capacitance at 100 kHz | 1.021 pF | 1.121 pF | 1.121 pF | 0.921 pF | |
+| Besides a lone cmim | 18.37 fF | 18.37 fF | 18.37 fF | 18.37 fF | at most 30 fF |
+
+The extraction of the output stage in that run holds 1,229 devices and 3,525 capacitors. Its wiring puts 80.0 fF on IOUT (36.5 fF of it to VSS, 20.5 fF to the 19 GP nets, 10.0 fF to VDD and 8.1 fF to the section lines), 9.7 to 14.0 fF on each GP and 7.5 to 12.0 fF on each GN against the 10 fF that the latch's schematic estimated, and 198 fF on OPEN, most of it to the shields, against the 40 fF estimated for the line.

@@ -15,3 +15,6 @@ A settling run at slow_hot on that layout then failed in its post script: the fu
 Moving OPEN to the Metal3 slot between VDD and VDDL alone took the kick off DUMP but coupled more into NLP (0.69 LSB). Larger decoupling on VSWL (four times the cmim, tried on the netlist only) took the VSWL kick from 8 to 2 mV but left 0.62 LSB, so the bias was left as it is.
 
 With the shields the edges no longer set the settling time at typ (359.8 ns), but at slow_hot the full-scale hold still rose by 0.14 mV a microsecond with no sign of slowing (0.94 of the move a microsecond earlier), and the settling post refused the run. A run with the extracted output stage's coupling capacitors into VSWL taken out settled (0.65), as did the schematic output stage (0.69): the full-scale step kicked VSWL by about 8 mV through the row's wiring, and VSWL, held by 1.35 pF and a 0.5 uA replica, came back over microseconds while the section lines followed it. Taking out the coupling between VSWL and VBD alone changed nothing. With VSWL's cmim at 5.4 pF in place of 1.35 pF (60 um in place of 30 um a side, in brace_bias) the hold moved 0.054 and then 0.045 mV (0.83, a time constant of about 5 us) on the same netlist, and with 2.7 pF it did not settle (1.18). The bias's schematic now has the 5.4 pF. It also slows VSWL at power-up, which the sequencing runs have not been repeated for.
+
+CI 15fad73, on that layout, met settling at typ, slow and slow_hot (349.95, 421.81 and 427.28 ns) but read 2,503 ns at fast: the edges moved VOUT by up to 0.51 LSB there, at code 0 as much as at full scale, so through IOUT directly rather than through the sections. OPEN on Metal5 reached the IOUT bus in the switch region with 0.6 fF, against 0.003 fF while it was on Metal3, and at fast the LSB is smallest (4.2 mV on 41.9 kOhm). A second Metal5 VDD strip in the latch, between OPEN and the switch region, takes that coupling back to 0.003 fF and OPEN's coupling into GP to 0.040 fF.
+

@@ -236,8 +236,9 @@ The figures come from four kinds of netlist:
 
 | Source | What is simulated | Rows and figures |
 |---|---|---|
-| Extracted | transistors, with the unit array, the output stage and the load from the C-only extractions of their drawn layouts, and brace_bias from its schematic. Every deck that includes brace_core is of this kind. | function_typ, function, fullscale, settling, iout_capacitance, power, alternating_settle, latch_delay (the latch bench holds the extracted brace_output), the load's and the output stage's own rows |
-| Leaves | transistors, brace_static: brace_core's leaves with a 0 V meter in each section's leg, the array and the load extracted, the clock, latches, switches and bias from their schematics. The extractions are C-only, so the DC is the drawn blocks'. | inl, testmode, static_walk, compliance, the transistor side of the model row |
+| Array extracted | the runs named in the tables below, all made before the output stage and the load were drawn: transistors, with the unit array from the C-only extraction of its layout and every other analog block from its schematic (latch_delay's row: the schematic alone) | every figure in the tables below |
+| Extracted | since CI 15fad73: transistors, with the unit array, the output stage and the load from the C-only extractions of their drawn layouts, and brace_bias from its schematic. Every deck that includes brace_core is of this kind. | function_typ, function, fullscale, settling, iout_capacitance, power, alternating_settle, latch_delay (the latch bench holds the extracted brace_output), the load's and the output stage's own rows |
+| Leaves | since CI 15fad73: transistors, brace_static: brace_core's leaves with a 0 V meter in each section's leg, the array and the load extracted, the clock, latches, switches and bias from their schematics. The extractions are C-only, so the DC is the drawn blocks'. | inl, testmode, static_walk, compliance, the transistor side of the model row |
 | Model | model/brace_top.sv in Icarus | the model side of the model row, the yield histogram, and the expected outputs of the logic rows |
 | Logic | brace_logic as RTL and as its netlist of the kit's standard cells. The function and power rows also run the kit-cell netlist on transistors. The flow rows time the placed and routed block with the kit's slow and fast Liberty and the flow's own RC extraction. | logic_bench, logic_reset, flow_route, flow_setup, flow_hold |
 

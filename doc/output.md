@@ -74,3 +74,5 @@ The worst is 13.08 ns against the limit of 20 ns, 0.83 ns more than on the schem
 | Besides a lone cmim | 18.37 fF | 18.37 fF | 18.37 fF | 18.37 fF | at most 30 fF |
 
 The extraction of the output stage in that run holds 1,229 devices and 3,525 capacitors. Its wiring puts 80.0 fF on IOUT (36.5 fF of it to VSS, 20.5 fF to the 19 GP nets, 10.0 fF to VDD and 8.1 fF to the section lines), 9.7 to 14.0 fF on each GP and 7.5 to 12.0 fF on each GN against the 10 fF that the latch's schematic estimated, and 198 fF on OPEN, most of it to the shields, against the 40 fF estimated for the line.
+
+The second Metal5 VDD strip below OPEN came after that run (doc/notes, layout-output-open-kick), and the tree with it has not been through CI in this session. On its working tree the settling bench read 350.72 ns at typ and 286.58 ns at fast, with IOUT's Cpar at 116.3 and 115.3 fF (`signoff sim signoff/brace.toml settling --corner typ,fast`), and the output stage's extraction put 0.003 fF between OPEN and IOUT and 0.040 fF between OPEN and each GP.

@@ -35,8 +35,8 @@ The plan was reviewed before design by working concrete failing cases through it
    * - 5
      - VDD up with VDDL missing: every level shifter falls to a random side and VOUT sits at a random code.
      - serious
-     - A VDDL sense in brace_bias sets a dump flag in the VDD domain while VDDL is below about 0.8 V.
-     - Power-sequencing runs (make sequencing) at every corner (doc/runs.md, row 2.8).
+     - A VDDL sense in brace_bias sets a dump flag in the VDD domain while VDDL is missing.
+     - Power-sequencing runs (make sequencing) at every corner (doc/runs.md, row 2.8); reset rows (row 3.9).
    * - 6
      - Ratioed shifters sized to the corners stick at VDD 3.6 V with VDDL 1.08 V, a pair that no corner holds.
      - serious
@@ -63,7 +63,7 @@ The plan was reviewed before design by working concrete failing cases through it
      - Code 129 added.
      - function bench.
    * - 11
-     - VDDL drops and returns with VDD up and CLK stopped: the detector lets go above 0.8 V while the 19 SEL flip-flops wake in any state, so VOUT can go to full scale.
+     - VDDL drops and returns with VDD up and CLK stopped: the detector lets go as VDDL returns while the 19 SEL flip-flops wake in any state, so VOUT can go to full scale.
      - serious
      - The flag stays set after VDDL returns and only RST_N low with VDDL present clears it. The bias port table says so, and the sequencing run starts with every section bit at 1.
      - Sequencing run VDD first, VDDL dropping and returning with every section bit at 1 (make sequencing), at every corner (doc/runs.md).
@@ -176,7 +176,7 @@ After the first circuit, the plan was changed for a latch with no loop while tra
 Third step: the specification closed by superposition
 -----------------------------------------------------
 
-The third review measured the DC sweep of codes on the extracted core again (300 to 700 Newton iterations a code, with ideal gate drivers too) and moved the static transfer to superposition: each section's current into IOUT on and off, and the load's current, from slow ramps of IOUT, solved at every code. Rows 3.1 to 3.3 are its findings on that change; rows 3.4 and 3.5 belong to the drawn output stage and came with it. Rows 3.6 and 3.7 were found while building the superposition, and row 3.8 while drawing the output stage.
+The third review measured the DC sweep of codes on the extracted core again (300 to 700 Newton iterations a code, with ideal gate drivers too) and moved the static transfer to superposition: each section's current into IOUT on and off, and the load's current, from slow ramps of IOUT, solved at every code. Rows 3.1 to 3.3 are its findings on that change; rows 3.4 and 3.5 belong to the drawn output stage and came with it. Rows 3.6 and 3.7 were found while building the superposition, row 3.8 while drawing the output stage, and row 3.9 after it.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,8 @@ The third review measured the DC sweep of codes on the extracted core again (300
      - serious
      - A Metal4 VDD plate under CGP's bottom plate, OPEN moved to Metal5 over a Metal4 VDD shield that also covers the bias tracks, in the latch and in the clock cell, with VDDL taking its place next to DUMP, and a Metal5 VDD strip between OPEN and CGP's plate. OPEN's coupling into GP and NLP fell from 0.24 to 0.078 fF a latch, and the settling bench read 359.8 ns at typ. At slow_hot the full-scale hold then still rose without settling, because the step kicked VSWL through the row's wiring: VSWL's cmim in brace_bias went from 1.35 to 5.4 pF. CI 15fad73 then failed settling at fast only (2,503 ns), where OPEN on Metal5 reached the IOUT bus with 0.6 fF: a second Metal5 VDD strip below OPEN took that to 0.003 fF (doc/notes, layout-output-open-kick).
      - settling, alternating_settle and iout_capacitance rows on the extractions in CI; CI 15fad73 failed the settling row at fast, and the tree after the second strip has not been through CI yet.
+   * - 3.9
+     - At slow under mismatch VDDL read present only near 1.08 V, so RST_N pulses often left the DAC at zero.
+     - serious
+     - MND and MNR widened, MNR twice MND (doc/notes, bias-vddl-sense).
+     - reset rows in CI, 20 samples a corner.

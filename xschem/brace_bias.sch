@@ -157,19 +157,19 @@ C {lab_pin.sym} 1780 930 0 1 {name=l95 lab=DETB}
 C {lab_pin.sym} 1740 900 0 0 {name=l96 lab=PRESENT}
 C {lab_pin.sym} 1780 870 0 1 {name=l97 lab=HYS}
 C {lab_pin.sym} 1780 900 0 1 {name=l98 lab=VDD}
-T {gives about 0.1 V of hysteresis} 1850 880 0 0 0.2 0.2 {}
-C {hv_nmos.sym} 1760 1060 0 0 {name=MND w=0.3u l=10u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_hv_nmos spiceprefix=X}
+T {0.1 to 0.14 V of hysteresis} 1850 880 0 0 0.2 0.2 {}
+C {hv_nmos.sym} 1760 1060 0 0 {name=MND w=1.5u l=5u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1030 0 1 {name=l99 lab=DETB}
 C {lab_pin.sym} 1740 1060 0 0 {name=l100 lab=VDDL}
 C {lab_pin.sym} 1780 1090 0 1 {name=l101 lab=VSS}
 C {lab_pin.sym} 1780 1060 0 1 {name=l102 lab=VSS}
-T {weak on purpose: VDDL must reach about 0.8 V to beat 100 nA} 1850 1040 0 0 0.2 0.2 {}
-C {hv_nmos.sym} 1760 1220 0 0 {name=MNR w=0.3u l=10u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_hv_nmos spiceprefix=X}
+T {W/L 0.3: VDDL reads present from 0.59 to 0.82 V, well under its 1.08 V minimum} 1850 1040 0 0 0.2 0.2 {}
+C {hv_nmos.sym} 1760 1220 0 0 {name=MNR w=3u l=5u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1190 0 1 {name=l103 lab=RL}
 C {lab_pin.sym} 1740 1220 0 0 {name=l104 lab=RST_N}
 C {lab_pin.sym} 1780 1250 0 1 {name=l105 lab=VSS}
 C {lab_pin.sym} 1780 1220 0 1 {name=l106 lab=VSS}
-T {RST_N low lets RL rise} 1850 1200 0 0 0.2 0.2 {}
+T {twice MND's width on half its current, so RST_N reads released about 0.1 V before VDDL reads present} 1850 1200 0 0 0.2 0.2 {}
 C {hv_pmos.sym} 2280 100 0 0 {name=MI1P w=0.5u l=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2300 130 0 1 {name=l107 lab=PRESENT}
 C {lab_pin.sym} 2260 100 0 0 {name=l108 lab=DETB}

@@ -45,11 +45,22 @@ The fix removes the cause instead of trimming a ratio. With MNC1 and MNC2 in, th
 
 DUMP forces every section to the dump. It is high while RST_N is low, and while an internal flag is set. The flag is set while VDDL is missing and stays set after VDDL returns; only RST_N low with VDDL present clears it. At power-up it comes up set whichever supply rises first (a small cmim pulls it up with VDD). So after VDD comes up, and after any loss of VDDL, RST_N must be pulsed low with VDDL present before the DAC leaves zero.
 
-The VDDL sense is a weak hv NMOS (0.3 um by 10 um) with VDDL on its gate against 100 nA, so VDDL must reach about 0.8 V to read as present, and 100 nA more while it reads missing gives about 0.1 V of hysteresis. RST_N is shifted the same way. Both pull-ups hang on VBS, because latch edges kick VBD.
+The VDDL sense is an hv NMOS (MND, 1.5 um by 5 um) with VDDL on its gate against a 100 nA pull-up, and 100 nA more while it reads missing gives the hysteresis. The first sizing, 0.3 um by 10 um, needed 0.89 to 1.07 V of gate to carry 200 nA over the twelve corners, 1.07 V at ss and -40 C (doc/notes, bias-vddl-sense). At ten times that W/L, VDDL reads present between 0.59 and 0.82 V over every corner and mismatch sample run, at least 0.25 V under the rail's 1.08 V minimum. A sense near its threshold takes microseconds to decide, and with that margin it decides while VDDL is still rising. RST_N is shifted the same way by MNR, which has twice MND's width and works against 100 nA alone, so RST_N reads released about 0.1 V before VDDL reads present. That order matters at power-up, because RST_N follows VDDL up through its pull-up to the logic rail, and if VDDL read present first the flag would clear with no pulse. Both pull-ups hang on VBS, because latch edges kick VBD.
 
 The detector and flag nodes carry 2 fF each of estimated wiring. A current-limited pull-down of DUMP, tried against a kick into IOUT at the release, was taken out again (doc/notes, sequencing-gate-lag).
 
-The flag is unchanged from the first circuit. A transient of brace_bias alone (IREF on, VDD ramped in 10 us and in 1 ms, VDDL present from the start or rising 2 us after VDD, RST_N pulsed low for 1 us, then VDDL dropped for 1 us, then RST_N pulsed again) gave the same DUMP levels at typ, slow, slow_hot, fast, ff_hot_low_wcs and sf_hot: set after power-up, cleared by the pulse, set by the loss of VDDL and cleared by the second pulse. The first circuit's bias, run the same way with VDDL present from the start, gave the same levels.
+The reset bench (benches/reset.sp) runs two copies of brace_bias, with the instance line of brace_core and DUMP loaded by the 19 latches' input gates. One sees VDD first, VDDL 2 us later and a 1 us RST_N pulse 1.8 us after VDDL reaches 1.08 V. VDDL then falls at 0.1 V/us to 0.3 V and rises again, which reads both senses' thresholds, and a second 1 us pulse starts 1 us after VDDL passes 1.08 V. The other copy sees VDDL first and VDD after it. RST_N follows VDDL but for the pulses. The project rows reset_set, reset_clear, vddl_sense_margin and reset_order_margin hold the results at every corner over 20 mismatch samples. In `signoff sim signoff/brace.toml reset --corner typ,slow,slow_hot,fast -j 8` (2026-12-22) every flag came up set and every pulse cleared it:
+
+| Corner | VDDL read present | VDDL read missing | RST_N read released | Margin to 1.08 V | Order margin | Flag cleared after RST_N falls |
+|---|---|---|---|---|---|---|
+| typ | 0.708 to 0.723 V | 0.593 to 0.605 V | 0.615 to 0.622 V | 357 to 372 mV | 89 to 105 mV | 131 to 150 ns |
+| slow | 0.803 to 0.817 V | 0.694 to 0.709 V | 0.718 to 0.725 V | 263 to 278 mV | 80 to 96 mV | 124 to 146 ns |
+| slow_hot | 0.688 to 0.703 V | 0.558 to 0.573 V | 0.577 to 0.584 V | 377 to 392 mV | 106 to 122 mV | 129 to 144 ns |
+| fast | 0.708 to 0.723 V | 0.600 to 0.615 V | 0.626 to 0.632 V | 358 to 372 mV | 77 to 93 mV | 132 to 155 ns |
+
+The thresholds are read on the 0.1 V/us ramps, so they include the senses' delay. At the first power-up VDDL was read present 13 to 31 ns before it reached 1.08 V, and DUMP fell 5 to 10 ns after RST_N rose. The eight crossed corners of runs/brace-crossed.toml, without mismatch (`signoff sim runs/brace-crossed.toml reset --corner sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_high,ss_hot_bcs,ff_hot_low_wcs,ff_cold_wcs --samples 0 -j 8`, 2026-12-22), read VDDL present at 0.600 V (ff_hot_low_wcs) to 0.813 V (ss_cold_high), missing at 0.477 to 0.700 V, and RST_N released at 0.490 to 0.725 V, with order margins of 86 to 114 mV. Twenty mismatch samples at each of the two extremes (`signoff sim runs/brace-crossed.toml reset --corner ff_hot_low_wcs,ss_cold_high --samples 20 -j 8`, 2026-12-22) read VDDL present at 0.593 to 0.608 V and 0.806 to 0.821 V, RST_N released at 0.486 V at the lowest, and order margins of at least 80 mV.
+
+Before this sizing, MND was 0.3 um by 10 um and MNR the same, and at slow 3 of 20 samples kept the flag set through the first pulse and 7 through the second (doc/notes, bias-vddl-sense).
 
 ## Testbenches
 

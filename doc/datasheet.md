@@ -96,7 +96,7 @@ The placed and routed logic is timed at a 10 ns clock, far above the sample rate
 
 ## Power-up and reset
 
-RST_N clears both registers of the logic at once, without a clock, and every section dumps while it is low. The bias also holds a dump flag that comes up set at power-up, whichever supply rises first, and is set again whenever VDDL is lost. Only RST_N low with VDDL present clears it. RST_N must therefore be pulsed low with VDDL present after VDD comes up and after any loss of VDDL, or the DAC stays at zero. VDDL reads as present from about 0.8 V, with about 0.1 V of hysteresis.
+RST_N clears both registers of the logic at once, without a clock, and every section dumps while it is low. The bias also holds a dump flag that comes up set at power-up, whichever supply rises first, and is set again whenever VDDL is lost. Only RST_N low with VDDL present clears it. RST_N must therefore be pulsed low with VDDL present after VDD comes up and after any loss of VDDL, or the DAC stays at zero. VDDL is read present once it rises through 0.59 to 0.82 V and missing once it falls through 0.47 to 0.71 V, the spread over every corner of the reset runs and their mismatch samples (doc/bias.md, Dump flag), so at its 1.08 V minimum it is read present with at least 0.25 V to spare.
 
 RST_N is asserted asynchronously, but its release is timed like the data (recovery and removal at every register), so the chip must release it from a register on CLK. A release at an arbitrary time leaves the first edge after it unchecked.
 

@@ -41,7 +41,7 @@ brace_logic registers CODE and TEST_EN and decodes them into 19 section bits. Ea
 | VSS | ground | | common ground |
 | IREF | input | VDD | 1 uA sourced into the pin, which sits about 0.8 V above VSS |
 | CLK | input | VDDL | sample clock, 1 MS/s nominal, 2 MS/s rated |
-| RST_N | input | VDDL | asynchronous reset, active low. Every section dumps while it is low. |
+| RST_N | input | VDDL | asynchronous reset, active low. Every section dumps while it is low. After VDD comes up and after any loss of VDDL, hold it low for at least 1 us, starting at least 1 us after VDDL reaches 1.08 V. |
 | CODE[7:0] | input | VDDL | input code, taken on the rising edge of CLK |
 | TEST_EN | input | VDDL | test mode, taken on the rising edge of CLK. CODE[4:0] then selects one source. |
 | VOUT | output | analog | the DAC current into the internal 47 kOhm and 1 pF |
@@ -87,7 +87,7 @@ VOUT       ======= n - 1 ==================X\__ n ______________
 | CLK falling to the switch gates crossing | at most 12.25 ns (slow_hot, VDD 3.0 V, VDDL 1.08 V) | latch_delay, release |
 | CLK falling to VOUT within 0.5 LSB of a full-scale step | at most 429.09 ns (slow_hot) | settling, CI |
 | the same, with the code alternating 0 and 255 at 2 MS/s | at most 429.09 ns (slow_hot) | alternating_settle, CI |
-| glitch against the step's direction | 3.2 to 6.6 LSB over the four corners | settling bench, CI (printed, no limit) |
+| glitch against the step's direction | 5.77 to 8.69 LSB on the rising step and 2.50 to 4.19 LSB on the falling one, over the four corners | settling bench, run 'settling, drawn' (printed, no limit) |
 | slack of the placed and routed logic at a 10 ns clock, ports constrained as below | setup 1.0605 ns (slow Liberty), hold 0.2380 ns (fast Liberty) | flow_setup, flow_hold, make flow |
 
 A code is therefore settled before the next falling edge at 2 MS/s.
@@ -96,11 +96,11 @@ The placed and routed logic is timed at a 10 ns clock, far above the sample rate
 
 ## Power-up and reset
 
-RST_N clears both registers of the logic at once, without a clock, and every section dumps while it is low. The bias also holds a dump flag that comes up set at power-up, whichever supply rises first, and is set again whenever VDDL is lost. Only RST_N low with VDDL present clears it. RST_N must therefore be pulsed low with VDDL present after VDD comes up and after any loss of VDDL, or the DAC stays at zero. VDDL is read present once it rises through 0.59 to 0.82 V and missing once it falls through 0.47 to 0.71 V, the spread over every corner of the reset runs and their mismatch samples (doc/bias.md, Dump flag), so at its 1.08 V minimum it is read present with at least 0.25 V to spare.
+RST_N clears both registers of the logic at once, without a clock, and every section dumps while it is low. The bias also holds a dump flag that comes up set at power-up, whichever supply rises first, and is set again whenever VDDL is lost. Only RST_N low with VDDL present clears it. RST_N must therefore be pulsed low with VDDL present after VDD comes up and after any loss of VDDL, or the DAC stays at zero. Hold RST_N low for at least 1 us, starting at least 1 us after VDDL reaches 1.08 V. VDDL is read present once it rises through 0.59 to 0.82 V and missing once it falls through 0.47 to 0.71 V, the spread over every corner of the reset runs and their mismatch samples (doc/bias.md, Dump flag), so at its 1.08 V minimum it is read present with at least 0.25 V to spare.
 
 RST_N is asserted asynchronously, but its release is timed like the data (recovery and removal at every register), so the chip must release it from a register on CLK. A release at an arbitrary time leaves the first edge after it unchecked.
 
-The power-sequencing runs pulse RST_N low for 2 us once both supplies are up, and the bias's power-up run for 1 us. A shorter pulse after power-up has not been run. The whole-circuit benches start in reset, with both supplies up, and release RST_N at 0.3 us. In the power-sequencing runs VOUT stayed at or under 0.323 LSB before the first code at every corner, with VDD ramps of 10 us and 1 ms, with either supply first, and with VDD last and CLK stopped high (doc/runs.md, Power sequencing).
+The reset runs pulse RST_N low for 1 us. With VDD first the pulse comes 1.8 us after a 0.2 us rise of VDDL has reached 1.08 V, and again 1 us after VDDL, having fallen to 0.3 V, has risen back through 1.08 V at 0.1 V/us. With VDDL first it comes 3 us after VDD is up. They run at the four corners with 20 mismatch samples each (the reset rows, doc/bias.md, Dump flag). Every pulse cleared the flag. Inside the bias the flag cleared 124 to 161 ns after RST_N fell, and VDDL was read present 10 to 49 ns before it reached 1.08 V, over those runs, the crossed corners and 20 samples at ff_hot_low_wcs and ss_cold_high (run 'reset'), so both conditions leave margin. Shorter or earlier pulses have not been run. The whole-circuit benches start in reset, with both supplies up, and release RST_N at 0.3 us. In the power-sequencing runs, which pulse RST_N for 2 us and were made before the VDDL sense was resized, VOUT stayed at or under 0.323 LSB before the first code at every corner, with VDD ramps of 10 us and 1 ms, with either supply first, and with VDD last and CLK stopped high (doc/runs.md, Power sequencing).
 
 ## Test mode and tester procedure
 
@@ -181,7 +181,7 @@ The model's parameters from its bench (typ and slow, build/model-static) and fro
 | Latch delay, mean of turning off and on (ns) | 6.89 | 7.12 | 4.96 (3.60 off, 6.32 on) |
 | Transfer against the transistors' static transfer (model row, LSB) | 0.06264 at code 176 | 0.01955 at code 112 | not run |
 
-The model covers the static transfer without mismatch, to within the model row's figure of the transistors at the same corner, the first-order step, the latch timing, reset and test mode. Several things are not in it. The glitch against the step's direction (3.2 to 6.6 LSB) and the bias lines' kick and drift after a step are missing, so its settling time is not the settling row's figure. It has no supply, IREF or power pins and no power-up dump flag, so a chip simulation with it can't show a missing RST_N pulse after power-up or a loss of VDDL. Mismatch enters only through the yield bench below, which draws the units' errors itself. One file holds one corner, at that corner's supplies and temperature.
+The model covers the static transfer without mismatch, to within the model row's figure of the transistors at the same corner, the first-order step, the latch timing, reset and test mode. Several things are not in it. The glitch against the step's direction (up to 8.69 LSB, Timing) and the bias lines' kick and drift after a step are missing, so its settling time is not the settling row's figure. It has no supply, IREF or power pins and no power-up dump flag, so a chip simulation with it can't show a missing RST_N pulse after power-up or a loss of VDDL. Mismatch enters only through the yield bench below, which draws the units' errors itself. One file holds one corner, at that corner's supplies and temperature.
 
 ## Plots
 
@@ -227,6 +227,8 @@ The runs behind the figures:
 | logic | `signoff sim` of the logic bench, from a copy of signoff/brace.toml with the bench (build/logic-scratch/run) | 2026-12-21 | working tree on f08ff15 |
 | flow | `make flow` (build/flow), and `signoff sim` of the flow bench from a copy of signoff/brace.toml with the same figures | 2026-12-21 | working tree on f08ff15 |
 | model yield | `make model-yield` (build/runs/model-parameters and build/runs/model-yield) | 2026-12-21 | working tree on f08ff15 |
+| settling, drawn | `signoff sim signoff/brace.toml settling --corner typ,slow,slow_hot,fast -j 4 --out build/runs/settling-glitch`, with the output stage and the load extracted | 2026-12-22 | working tree of 9f4b078 |
+| reset | `signoff sim signoff/brace.toml reset --corner typ,slow,slow_hot,fast -j 8`, and the crossed corners with `runs/brace-crossed.toml` (doc/bias.md, Dump flag) | 2026-12-22 | working tree of 9f4b078 |
 
 The model, logic and flow benches were added to signoff/brace.toml after the two CI runs of 2026-12-20. The CI runs on fde5804 and 13e41f5 gave exactly the figures of the model, logic and flow runs above: 0.06275 and 0.02140 LSB for the model against the walk, 0 and 0 for the logic, and 0 violations with 1.0605 ns and 0.2380 ns for the flow. The model row now compares with the static transfer, and the inl and testmode rows moved into signoff/brace.toml on the static bench. The CI run on 677ec46 read every one of their figures as the two static runs and the model, static run above did, sample for sample, and the other rows as the earlier CI runs.
 

@@ -226,7 +226,7 @@ The third review measured the DC sweep of codes on the extracted core again (300
      - Found in this step: on the first drawn output stage every edge of CLK moved VOUT by 0.8 to 1.0 LSB for about 100 ns, so the settling bench read 2,521 ns at typ. OPEN, which swings the full VDD, coupled 0.24 fF into GP and NLP of each latch, whose held level only a 50 nA follower holds, and S and the section lines followed GP. OPEN also kicked DUMP through the adjacent track.
      - serious
      - A Metal4 VDD plate under CGP's bottom plate, OPEN moved to Metal5 over a Metal4 VDD shield that also covers the bias tracks, in the latch and in the clock cell, with VDDL taking its place next to DUMP, and a Metal5 VDD strip between OPEN and CGP's plate. OPEN's coupling into GP and NLP fell from 0.24 to 0.078 fF a latch, and the settling bench read 359.8 ns at typ. At slow_hot the full-scale hold then still rose without settling, because the step kicked VSWL through the row's wiring: VSWL's cmim in brace_bias went from 1.35 to 5.4 pF. CI 15fad73 then failed settling at fast only (2,503 ns), where OPEN on Metal5 reached the IOUT bus with 0.6 fF: a second Metal5 VDD strip below OPEN took that to 0.003 fF (doc/notes, layout-output-open-kick).
-     - settling, alternating_settle and iout_capacitance rows on the extractions in CI; CI 15fad73 failed the settling row at fast, and the tree after the second strip has not been through CI yet.
+     - settling, alternating_settle and iout_capacitance rows on the extractions in CI; CI 15fad73 failed the settling row at fast, and the tree after the second strip passed CI when it landed.
    * - 3.9
      - At slow under mismatch VDDL read present only near 1.08 V, so RST_N pulses often left the DAC at zero.
      - serious

@@ -3,7 +3,9 @@ BRACE supply power: code alternating 0 and 255 at 1 MS/s
 
 * ngspice's default truncation tolerance: at 3 this run stopped with 'timestep too small' 0.3 ns into
 * the code change at 7.2 us; at 1 the function run took 60% more time points in its first 4 us
-* (doc/notes, sim-function-time).
+* (doc/notes, sim-function-time). Gear integration, because with the trapezoidal rule the step
+* collapsed at IREF 0.3 ns into the code change at 3.2 us (doc/notes, bias-vddl-sense).
+.option method=gear
 
 .include power_stimulus.inc
 

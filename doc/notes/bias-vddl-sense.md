@@ -18,3 +18,11 @@ MND and MNR (the RST_N shifter, the same device before) were widened. Widening M
 ## The bench's own failures
 
 The bench first ran with the sequencing decks' truncation tolerance of 1 and Gear integration, without their charge tolerance, which made it a third slower. One run at fast stopped with 'timestep too small' as RST_N fell for the second pulse. With the default truncation tolerance another stopped at MN1's cascode node during the VDD ramp. With abstol=1e-13 in place of the charge tolerance, one more stopped at the VDDL-first copy's RST_N, and at typ one flag went from VDD to 0 V in a single 4 ns time step while CLEAR and MISSING sat at 0 V, which the latch cannot do, so the run read the flag cleared at power-up. With the sequencing decks' chgtol=1e-16 all 80 runs went through, and the same 80 on the final sizing too.
+
+## Other benches after the resize
+
+The first CI run with the new sizing (tree 80bbfbb, 2026-12-22) failed two rows on the simulator, not the circuit. The power run at typ stopped with 'timestep too small' at IREF 0.3 ns into the code change at 3.2 us, and the static walk in both of its samples stopped at IREF at 0.53 us, 30 ns into RST_N's rise, before the walk's step limiter began at the end of that rise. Neither node is wired to MND or MNR, and the same decks ran through on the old sizing, so the new devices only moved the time steps. Short copies of the two decks (to 4 and 3 us) showed it: the power run went through with Gear integration, with trtol=1 and with chgtol=1e-16, and the walk with its step limiter starting at RST_N's rise or with chgtol=1e-16, but not with Gear.
+
+The power deck now uses Gear integration and read 127.78 uW at typ (`signoff sim signoff/brace.toml power --corner typ --out build/runs/power-gear`; 127.88 uW with trtol=1 instead), against 127.54 uW in CI 15fad73. The static walk's limiter now starts with RST_N's rise and ends where it did, and the static_walk row read 0.00134 and 0.00119 LSB in its two samples (`signoff sim signoff/brace.toml inl --corner typ --samples 2 -j 2 --out build/runs/inl-walk-limiter`).
+
+That CI run also ran the four reset rows at typ alone, because a row with samples and no corners runs its samples at typical only. The rows now name the four corners.

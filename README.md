@@ -36,7 +36,7 @@ In test mode CODE[4:0] = 0 turns every source off, 1 to 15 turn on U1 to U15 alo
 
 ## Results
 
-The output stage and the load are now drawn, and CI 15fad73, the whole run of .ci/run on a clean clone of tree 15fad73 (2026-12-21, 74.8 minutes), is the first with their extractions in every deck that includes brace_core. The array's, the load's and the output stage's configurations ended SIGNOFF PASS, and so did 17 of the macro's 18 rows, with its three planted faults caught: function 0.0549 LSB at typ and 0.0644 LSB at worst (slow), inl 0.19122 LSB at worst (fast, sample 3), fullscale 25.496 to 25.512 uA, compliance 0.0731 LSB, power 127.54 uW, testmode 0.00024 LSB, model 0.068 and 0.0221 LSB, static_walk 0.00115 LSB, iout_capacitance 112.6 to 114.7 fF against 130 fF, alternating_settle 425.56 ns and latch_delay 13.08 ns. Settling read 349.95, 421.81 and 427.28 ns at typ, slow and slow_hot but 2,503 ns at fast, where each CLK edge moved VOUT by up to 0.51 LSB through 0.6 fF from OPEN into the IOUT bus, so the macro's configuration ended SIGNOFF FAIL. The tree after it adds a Metal5 VDD strip in the latch that takes that coupling to 0.003 fF; `signoff sim signoff/brace.toml settling --corner typ,fast` on that working tree read 350.72 and 286.58 ns, with IOUT's Cpar at 116.3 and 115.3 fF. That tree has not been through CI in this session (doc/output.md, doc/notes, layout-output-open-kick). The table below is still CI 677ec46's, on the schematic output stage. The project rows reset_set, reset_clear, vddl_sense_margin and reset_order_margin came with the resized VDDL and RST_N senses of brace_bias and have not been through CI yet: `signoff sim signoff/brace.toml reset --corner typ,slow,slow_hot,fast -j 8` on the working tree of 9f4b078 (2026-12-22) met all four in every one of the 80 runs, with the VDDL sense at least 262.6 mV under the rail's 1.08 V minimum and RST_N read released at least 77.3 mV before VDDL read present (doc/bias.md, Dump flag).
+The output stage and the load are now drawn, and CI 15fad73, the whole run of .ci/run on a clean clone of tree 15fad73 (2026-12-21, 74.8 minutes), is the first with their extractions in every deck that includes brace_core. The array's, the load's and the output stage's configurations ended SIGNOFF PASS, and so did 17 of the macro's 18 rows, with its three planted faults caught: function 0.0549 LSB at typ and 0.0644 LSB at worst (slow), inl 0.19122 LSB at worst (fast, sample 3), fullscale 25.496 to 25.512 uA, compliance 0.0731 LSB, power 127.54 uW, testmode 0.00024 LSB, model 0.068 and 0.0221 LSB, static_walk 0.00115 LSB, iout_capacitance 112.6 to 114.7 fF against 130 fF, alternating_settle 425.56 ns and latch_delay 13.08 ns. Settling read 349.95, 421.81 and 427.28 ns at typ, slow and slow_hot but 2,503 ns at fast, where each CLK edge moved VOUT by up to 0.51 LSB through 0.6 fF from OPEN into the IOUT bus, so the macro's configuration ended SIGNOFF FAIL. The tree after it adds a Metal5 VDD strip in the latch that takes that coupling to 0.003 fF; `signoff sim signoff/brace.toml settling --corner typ,fast` on that working tree read 350.72 and 286.58 ns, with IOUT's Cpar at 116.3 and 115.3 fF. That tree has not been through CI in this session (doc/output.md, doc/notes, layout-output-open-kick). The table below is still CI 677ec46's, on the schematic output stage. CI 281d2cd, the whole run of .ci/run on a clean clone of tree 281d2cd (2026-12-22, 61.3 minutes), ended SIGNOFF PASS for all four configurations, with every planted fault caught. It is the first with the resized VDDL and RST_N senses of brace_bias and their four project rows, reset_set, reset_clear, vddl_sense_margin and reset_order_margin, met in all 80 runs: the VDDL sense at least 262.6 mV under the rail's 1.08 V minimum (slow) and RST_N read released at least 77.3 mV before VDDL read present (fast) (doc/bias.md, Dump flag). Its other figures: function 0.0552 LSB at typ and 0.0641 at worst (slow), inl 0.19122 LSB at worst (fast, sample 3), fullscale 25.496 to 25.512 uA, compliance 0.07284 LSB, settling 428.17 ns at worst (slow_hot), power 127.78 uW (the power deck now integrates with Gear, doc/notes, bias-vddl-sense), testmode 0.00025 LSB, model 0.06799 and 0.02098 LSB, static_walk 0.00134 LSB, iout_capacitance 117.49 fF at most, alternating_settle 428.13 ns and latch_delay 13.129 ns.
 
 CI 677ec46 is the whole run of .ci/run on a clean clone of tree 677ec46 (2026-12-21, `signoff run signoff/brace_array.toml` and `signoff run signoff/brace.toml`, both SIGNOFF PASS, every planted fault caught, 48.9 minutes of wall time, over the 45 minutes that the plan allows: doc/cpu.md gives the reasons). Release e5dfcd1 (Release, below) read the same figure in every row but latch_delay, whose bench changed between them; that row gives the release's figures. Every deck that includes brace_core simulates the unit array from the C-only extraction of its drawn layout (doc/array.md); the other blocks are schematic netlists. The inl and testmode rows take the static transfer by superposition: each section's current into IOUT on and off and the load's current, from slow ramps of one transient a sample, solved at every code (doc/measurements.md). doc/cpu.md gives each run's time, and doc/runs.md the runs outside CI.
 

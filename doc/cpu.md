@@ -2,6 +2,8 @@
 
 ## The runs in CI
 
+CI 281d2cd (2026-12-22, 8 cores, empty HOME) ended SIGNOFF PASS for all four configurations in 3,679 s (61.3 minutes): the macro's spec check took 2,940 s and its faults 149 s. It adds the reset bench, 80 runs of brace_bias alone at 0.22 minutes median (0.32 at most, 18.3 core-minutes), which started beside the alternating run, 37.9 minutes into the spec check, and ended at 43.4 minutes, before the alternating run (11.2 minutes) and the power run, now on Gear integration (18.2 minutes, started at 30.5), which set the end at 49.1 minutes. The function runs took 30.4 minutes median and 32.1 at most. Times are each run folder's first to last file. Both budgets stay missed: the whole run 61.3 minutes against 45, and the function runs 32.1 minutes against 25.
+
 CI 15fad73, the first whole run with the drawn output stage and load (2026-12-21, 8 cores, empty HOME), took 4,486 s (74.8 minutes) and exited 2, because the settling row failed at fast (README, Results). The four configurations ran one after the other: the array's, the load's and the output stage's about 9 minutes together, the macro's spec check 3,879 s (64.7 minutes) and its faults 212 s. The function runs on the extractions took 37.8 minutes median and 38.8 at most, against 28.5 and 30.1 on the schematic output stage in CI a965992, and set the end of the spec check's first part; fullscale started 36.2 minutes in, the alternating run 47.6 and the last latch run 56.1. Both budgets are missed by more than before: the whole run 74.8 minutes against 45, and the function runs 38.8 minutes against 25. The earlier runs follow.
 
 

@@ -439,7 +439,7 @@ def gray_walk():
              f"VRSTIN RSTIN 0 PWL(0 0 {release}n 0 {release + RELEASE_EDGE_NS}n {{vddl}})",
              "RRST RSTIN RST_N 1k"]
     # The corners start with RST_N's rise, because the step can collapse at IREF during the rise
-    # itself, as the RST_N sense switches.
+    # itself, before RST_N reaches the sense's threshold (doc/notes, bias-vddl-sense).
     corners = [f"{release + RELEASE_CORNER_NS * k}n {'0.001' if k % 2 else '0'}"
                for k in range((RELEASE_EDGE_NS + RELEASE_HOLD_NS) // RELEASE_CORNER_NS + 1)]
     lines += [f"VSTEP STEP 0 PWL(0 0 {' '.join(corners)})", "RSTEP STEP 0 1k"]
